@@ -8,11 +8,12 @@ CONFIG     := signoff/adc.toml
 export PDK ?= ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup build gmid main test unit logic signoff sim-% cpu-times plots clean
+.PHONY: all setup build gmid main test unit logic signoff sim-% crossings cpu-times plots clean
 
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Python packages the project imports
 setup:
@@ -36,13 +37,18 @@ unit:
 
 logic: rtl-sim reset-test cosim-smoke
 
+# every configuration runs, and the target fails if either does
 signoff:
-	@signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=1; signoff run signoff/core.toml || status=1; exit $$status
 
 # one bench at one corner while designing: make sim-loop CORNER=ss_cold
 CORNER ?= tt
 sim-%:
 	@signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# shortest block benches at the corner crossings, outside CI
+crossings:
+	@$(PYTHON) tools/crossings.py
 
 # CPU time of each bench in the last whole run
 cpu-times:

@@ -2,33 +2,37 @@
 * ------------------------------------------------------------------------------
 * amplify_sweep.sp    Slow sweep of the residue, VX against VO
 * ------------------------------------------------------------------------------
-* Bank A samples VIN = 0 and amplifies with the decision dsign from 304 ns on.
-* The reference difference then moves slowly from vref_from to vref_to, so
-* VO = -dsign (VREFP - VREFN) follows while A2 keeps the charge of its reset
-* on Ca and Cb. VREFP stays above VCM and VREFN below it, as the DAC's
-* single-device switches need, so each half of the range takes its own run.
+* Bank A samples VIN = 0 and amplifies from 304 ns on with the decision dsign,
+* which the comparators take on VIN = 0.3 V dsign through the input mux at
+* 100 ns and hold in their latches. The reference difference then moves slowly
+* from vref_from to vref_to, so VO = -dsign (VREFP - VREFN) follows while A2
+* keeps the charge of its reset on Ca and Cb. VREFP stays above VCM and VREFN
+* below it, as the DAC's single-device switches need, so each half of the
+* range takes its own run. adc_static is adc_analog without its phase
+* generator, written by the bench script, so the bias cell, ladder and
+* comparators load the MDAC as in the converter.
 
 .param code=8 vcm={vdd/2} vref_from=0.5 vref_to=0 dsign=1 tr=0.3n
-.param dhi={dsign > 0 ? 1 : 0} dlo={dsign < 0 ? 0 : 1}
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)}
 + bit2={floor(code/4) - 2*floor(code/8)} bit3={floor(code/8)}
 
-* supplies, references and input
+* supply, bench references, IREF and input
 vdd    vdd   0 {vdd}
-vddb   vddb  0 {vdd}
 vcms   cms   0 {vcm}
 vrps   rps   0 pwl(0 {vcm + vref_from/2} 400n {vcm + vref_from/2} 1400n {vcm + vref_to/2})
 vrns   rns   0 pwl(0 {vcm - vref_from/2} 400n {vcm - vref_from/2} 1400n {vcm - vref_to/2})
 rcm    cms   vcm   50
-rrp    rps   vrefp 100
-rrn    rns   vrefn 100
-vinp   ips   0 {vcm}
-vinn   ins   0 {vcm}
+rrp    rps   vrefp 50
+rrn    rns   vrefn 50
+ccm    vcm   0 20p
+crp    vrefp 0 20p
+crn    vrefn 0 20p
+vref_sup iref_s 0 {vdd}
+iref   iref_s iref 10u
+vinp   ips   0 pwl(0 {vcm + 0.15*dsign} 150n {vcm + 0.15*dsign} 151n {vcm})
+vinn   ins   0 pwl(0 {vcm - 0.15*dsign} 150n {vcm - 0.15*dsign} 151n {vcm})
 rinp   ips   vinp 100
 rinn   ins   vinn 100
-ib1    vddb  ibias_a1 10u
-ib2    vddb  ibias_a2 10u
-ib3    vddb  vbias    10u
 vt0    trim0 0 {bit0*vdd}
 vt1    trim1 0 {bit1*vdd}
 vt2    trim2 0 {bit2*vdd}
@@ -55,27 +59,27 @@ vmo    mux_vo    0 pwl(0 0 304n 0 {304n+tr} {vdd})
 vmob   mux_vo_b  0 pwl(0 {vdd} 304n {vdd} {304n+tr} 0)
 vcka   clk_a     0 pulse(0 {vdd} 0 {tr} {tr} 49.2n 100n)
 vckb   clk_b     0 pulse(0 {vdd} 50.5n {tr} {tr} 48.7n 100n)
-vdh    dec_hi    0 pwl(0 0 302n 0 {302n+tr} {dhi*vdd})
-vdl    dec_lo    0 pwl(0 {vdd} 302n {vdd} {302n+tr} {dlo*vdd})
+vckc   clkc      0 pwl(0 0 100n 0 {100n+tr} {vdd} 140n {vdd} {140n+tr} 0)
 
-* device under test
-xm     vdd 0 vinp vinn vrefp vrefn vcm ibias_a1 ibias_a2 vbias
-+      trim0 trim1 trim2 trim3 dec_hi dec_lo
-+      top_a bvin_a bvin_a_b bvo_a bvo_a_b amp_a amp_a_b
-+      top_b bvo_b bvo_b_b amp_b amp_b_b
-+      rst rst_b clk_a clk_b mux_vin mux_vin_b mux_vo mux_vo_b cmpp cmpn vop von mdac
-ccp    cmpp  0 20f
-ccn    cmpn  0 20f
+* macro without its phase generator
+xadc   vdd 0 vinp vinn vrefp vrefn vcm iref 0 trim0 trim1 trim2 trim3
++      0 0 0 0 0 0 0 dec_hi dec_lo
++      top_a bvin_a bvin_a_b bvo_a bvo_a_b amp_a amp_a_b top_b bvo_b bvo_b_b amp_b amp_b_b
++      rst rst_b clk_a clk_b clkc mux_vin mux_vin_b mux_vo mux_vo_b adc_static
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vop) v(von) v(xm.vxp) v(xm.vxn)
+save v(xadc.vop) v(xadc.von) v(xadc.xmdac.vxp) v(xadc.xmdac.vxn) v(dec_hi) v(dec_lo)
 tran 1n 1450n 0 2n
-linearize
-let vo = v(vop) - v(von)
-let vx = v(xm.vxp) - v(xm.vxn)
+meas tran dhi find v(dec_hi) at=300n
+meas tran dlo find v(dec_lo) at=300n
+echo "dec_hi_v = $&dhi"
+echo "dec_lo_v = $&dlo"
+linearize v(xadc.vop) v(xadc.von) v(xadc.xmdac.vxp) v(xadc.xmdac.vxn)
+let vo = v(xadc.vop) - v(xadc.von)
+let vx = v(xadc.xmdac.vxp) - v(xadc.xmdac.vxn)
 wrdata sweep.txt vo vx
 echo "sweep_done = 1"
 .endc

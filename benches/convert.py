@@ -2,38 +2,68 @@
 # ------------------------------------------------------------------------------
 # convert.py    Trim, then the whole converter on eight DC inputs
 # ------------------------------------------------------------------------------
+import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
 from cyclic_adc import LSB, spice                                          # noqa: E402
 from cyclic_adc.converter import report, run_converter                    # noqa: E402
-from cyclic_adc.residue import trim_at_process                            # noqa: E402
+from cyclic_adc.residue import (TESTER_CODES, ResidueError, residue_gain,  # noqa: E402
+                                run_fixtures, tester_data, thresholds)
 from cyclic_adc.transfer import dc_inputs, lsb_error                      # noqa: E402
-from cyclic_adc.trim import TrimError                                      # noqa: E402
+from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
 
-THRESHOLDS = ("th_hi_mv", "th_lo_mv")
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
 
 
 def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
-    result, _ = trim_at_process(header, netlist, folder)
+    supply = float(os.environ["SIGNOFF_VDD"])
 
-    thresholds = spice.run("thresholds", spice.read(os.path.join(spice.ROOT, "benches", "comparator.sp")),
-                           folder, header, netlist, expect=THRESHOLDS)
-    codes, analog_mw, reversals, repeated = run_converter("convert", folder, header, netlist, result.code)
-    errors = lsb_error(dc_inputs(), codes, offset=result.offset_v)
+    # trim on the tester codes at 1.2 V and 27 C
+    tester_run = run_fixtures([("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES,
+                                TRIM_VDD)], folder, netlist)[0]
+    tester = tester_data(tester_run.gains)
+    with open(os.path.join(folder, "tester.json"), "w") as handle:
+        json.dump(tester, handle, indent=1)
+    result = trim(ModelTester.from_dict(tester))
 
-    report(codes, errors, reversals, repeated)
+    # converter and residue fixture side by side at the corner with the code held
+    at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, supply=supply)
+        if at_trim and result.code in tester_run.gains:
+            fixture = tester_run.gains[result.code]
+        else:
+            fixture = run_fixtures([("held", header, (result.code,), supply)], folder, netlist)[0].gains[result.code]
+        run = converting.result()
+    errors = lsb_error(dc_inputs(), run.codes, offset=result.offset_v)
+    converter = residue_gain(run.conversions, coverage=False)
+    brackets = thresholds(run.conversions)
+
+    report(run.codes, errors, run.reversals, run.repeated)
     print(f"trim_code = {result.code}")
     print(f"trim_offset_lsb = {result.offset_v / LSB:.3f}")
-    for name in THRESHOLDS:
-        print(f"{name} = {thresholds[name]:.2f}")
-    print(f"power_analog_mw = {analog_mw:.4f}")
+    print(f"converter_gain_error_a_pct = {converter.error_a_pct():.4f}")
+    print(f"converter_gain_error_b_pct = {converter.error_b_pct():.4f}")
+    print(f"fixture_gain_error_a_pct = {fixture.error_a_pct():.4f}")
+    print(f"fixture_gain_error_b_pct = {fixture.error_b_pct():.4f}")
+    print(f"gain_difference_a_pct = {converter.error_a_pct() - fixture.error_a_pct():.4f}")
+    print(f"gain_difference_b_pct = {converter.error_b_pct() - fixture.error_b_pct():.4f}")
+    print(f"converter_offset_a_mv = {converter.offset_a_v * 1e3:.4f}")
+    print(f"converter_offset_b_mv = {converter.offset_b_v * 1e3:.4f}")
+    print(f"converter_fit_residual_uv = {converter.residual_v * 1e6:.2f}")
+    for name, (below, above) in brackets.items():
+        print(f"th_{name}_below_mv = {below * 1e3:.2f}")
+        print(f"th_{name}_above_mv = {above * 1e3:.2f}")
+    print(f"power_analog_mw = {run.power_mw:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    spice.bench_main("convert", main, (TrimError,))
+    spice.bench_main("convert", main, (TrimError, ResidueError))

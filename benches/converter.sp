@@ -19,6 +19,7 @@
 .csparam tpower={tsamp0 - 300n + nconv*1u}
 .param reltol_tran=5e-4
 .csparam reltol_tran={reltol_tran}
+.csparam tsamp0={tsamp0}
 
 * supply and bench references
 vdd   vdd   0 pwl(0 0 {tramp} {vdd})
@@ -80,12 +81,17 @@ aout  [dvalid dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dlv6 dlv5 dlv4 dlv3 dlv2 dlv1 dlv0
 
 .control
 set num_threads=1
-save vdd#branch valid d0 d1 d2 d3 d4 d5 d6 d7 xadc.vop xadc.von
+save vdd#branch valid d0 d1 d2 d3 d4 d5 d6 d7 xadc.vop xadc.von vinp vinn vrefp vrefn dec_hi dec_lo
 
 * The converter is decided to within a code, so a reltol of 5e-4 serves here.
-* 1e-3 and 2e-3 ran into 'timestep too small' at cycle edges.
-option method=gear reltol=$&reltol_tran
-tran 0.5n $&tstop 0 10n uic
+* Gear stopped there on a timestep too small at node vcm after clock edges,
+* and the trapezoidal rule did not. A retry at a tighter reltol takes gear.
+if reltol_tran < 4e-4
+  option method=gear reltol=$&reltol_tran
+else
+  option method=trap reltol=$&reltol_tran
+end
+tran 0.5n $&tstop 0 2n uic
 
 * supply power over whole conversions, from the first tracking cycle
 meas tran supply_avg avg vdd#branch from=1.6005u to=$&tpower
@@ -112,4 +118,6 @@ while k le nconv
   echo "valid_ns_$&k = $&valid_ns"
   let k = k + 1
 end
+let tsamp0_ns = tsamp0 * 1e9
+echo "tsamp0_ns = $&tsamp0_ns"
 .endc

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,14 +13,18 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.loop import LoopError, double_injection, gain_at, phase_margin   # noqa: E402
 from cyclic_adc.netlist import NetlistError                                # noqa: E402
+from cyclic_adc.residue import TESTER_CODES, ResidueError, run_fixtures, tester_data   # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists, read_columns,  # noqa: E402
                               require_op, steady_state)
+from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
 
 LOW_HZ = 10e3
 STEP_V = 0.5e-3
 SWEEP_RANGE_V = 0.5
 SWEEP_BINS = 10
 RAMP_S = (400e-9, 1400e-9)       # reference ramp of amplify_sweep.sp
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
 
 
 def loop_gain(folder, name, injected):
@@ -55,63 +60,99 @@ def sweep_figures(folder, files):
     return np.abs(vo - vx).max() * 1e3, mean, (max(slopes) - min(slopes)) / mean * 100
 
 
-def main():
-    header_file, netlist, folder = spice.environment()
-    header = spice.read(header_file)
+def trimmed_code(header, netlist, folder):
+    """The code that the trim picks from the tester codes at 1.2 V and 27 C."""
+    run = run_fixtures([("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)],
+                       folder, netlist)[0]
+    return trim(ModelTester.from_dict(tester_data(run.gains))).code
 
-    tran = steady_state(header, netlist, folder, RESET_CODE)
-    includes = probed_netlists(netlist, folder)
-    held = tran["amplify"]
+
+def margins(code, held, header, folder, includes):
+    """Operating point, DC gains and the four loop gains at one trim code."""
     control = []
-    for name, source, out in (("a1", "vhsp", "v(vop) - v(von)"), ("a2", "vhs2p", "v(xm.vxp) - v(xm.vxn)")):
+    for name, source, out in (("a1", "vhsp", "v(xadc.vop) - v(xadc.von)"),
+                              ("a2", "vhs2p", "v(xadc.xmdac.vxp) - v(xadc.xmdac.vxn)")):
         node = "sump" if name == "a1" else "sp2"
         control += [f"alter @{source}[dc] = {held[node] + STEP_V:.6f}", "op", f"let {name}_out = {out}",
                     f'echo "{name}_out = $&{name}_out"', f"alter @{source}[dc] = {held[node]:.6f}"]
-    figures = spice.run("loop_ac", spice.read(os.path.join(spice.ROOT, "benches", "loop_ac.sp")), folder,
-                        header, os.path.join(folder, "cells_probed.spice"), includes=includes,
-                        overrides=hold_params(held, RESET_CODE), control=control, expect=("a1_out", "a2_out"))
-    op_error = check_op(held, figures)
-    a1_dc = abs(figures["a1_out"] - (figures["op_vop"] - figures["op_von"])) / STEP_V
-    a2_dc = abs(figures["a2_out"] - (figures["op_vxp"] - figures["op_vxn"])) / STEP_V
+    figures = spice.run(f"loop_ac_code{code}", spice.read(os.path.join(spice.ROOT, "benches", "loop_ac.sp")),
+                        folder, header, os.path.join(folder, "cells_probed.spice"), includes=includes,
+                        overrides=hold_params(held, code), control=control, expect=("a1_out", "a2_out"))
+    result = {"op_error_mv": check_op(held, figures)}
+    result["a1_dc"] = abs(figures["a1_out"] - (figures["op_vop"] - figures["op_von"])) / STEP_V
+    result["a2_dc"] = abs(figures["a2_out"] - (figures["op_vxp"] - figures["op_vxn"])) / STEP_V
 
     freq, main_loop, main_columns = loop_gain(folder, "main", 2.0)
     _, buffer_loop, _ = loop_gain(folder, "buffer", 2.0)
     _, cm1_loop, _ = loop_gain(folder, "cm1", 1.0)
     _, cm2_loop, _ = loop_gain(folder, "cm2", 1.0)
-    margin, unity = phase_margin(freq, main_loop)
-    buffer_margin, buffer_unity = phase_margin(freq, buffer_loop)
-    cm_margins = [phase_margin(freq, loop)[0] for loop in (cm1_loop, cm2_loop)]
-
+    result["margin"], result["unity"] = phase_margin(freq, main_loop)
+    result["buffer_margin"], result["buffer_unity"] = phase_margin(freq, buffer_loop)
+    result["cm_margin"] = min(phase_margin(freq, loop)[0] for loop in (cm1_loop, cm2_loop))
     buffer_closed = gain_at(freq, main_columns["va"] / main_columns["vo"], LOW_HZ)
-    b1_a1 = gain_at(freq, main_loop, LOW_HZ) / buffer_closed
-    b2_a2 = gain_at(freq, buffer_loop, LOW_HZ)
+    result["b1_a1"] = gain_at(freq, main_loop, LOW_HZ) / buffer_closed
+    result["b2_a2"] = gain_at(freq, buffer_loop, LOW_HZ)
+    return result
+
+
+def main():
+    header_file, netlist, folder = spice.environment()
+    header = spice.read(header_file)
+
+    # trim beside the steady states at both end codes and the reset code
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trimming = pool.submit(trimmed_code, header, netlist, folder)
+        states = steady_state(header, netlist, folder, (0, 15, RESET_CODE))
+        trimmed = trimming.result()
+    if trimmed not in states:
+        states.update(steady_state(header, netlist, folder, (trimmed,)))
+
+    includes = probed_netlists(netlist, folder)
+    codes = dict.fromkeys((0, 15, trimmed, RESET_CODE))
+    results = {code: margins(code, states[code]["amplify"], header, folder, includes) for code in codes}
+    worst = {key: min(result[key] for result in results.values())
+             for key in ("margin", "buffer_margin", "cm_margin")}
 
     files = []
     for dsign, (start, stop) in ((+1, (0.5, 0.0)), (-1, (0.0, 0.5))):
         name = f"sweep_{'low' if dsign > 0 else 'high'}"
-        spice.run(name, spice.read(os.path.join(spice.ROOT, "benches", "amplify_sweep.sp")), folder, header,
-                  netlist, includes=("spice/mdac.sp",), expect=("sweep_done",),
-                  overrides=[f".param code={RESET_CODE} dsign={dsign} vref_from={start} vref_to={stop}"])
+        figures = spice.run(name, spice.read(os.path.join(spice.ROOT, "benches", "amplify_sweep.sp")), folder,
+                            header, netlist, includes=("spice/mdac.sp", includes[1]),
+                            expect=("sweep_done", "dec_hi_v", "dec_lo_v"),
+                            overrides=[f".param code={RESET_CODE} dsign={dsign} vref_from={start} vref_to={stop}"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        taken = 1 if figures["dec_hi_v"] > supply / 2 else (-1 if figures["dec_lo_v"] < supply / 2 else 0)
+        if taken != dsign:
+            raise spice.BenchError(f"{name}: the comparators decided {taken:+d}, not {dsign:+d}")
         os.replace(os.path.join(folder, "sweep.txt"), os.path.join(folder, f"{name}.txt"))
         files.append(f"{name}.txt")
     vo_vx_mv, buffer_gain, buffer_spread = sweep_figures(folder, files)
 
-    print(f"phase_margin_deg = {margin:.2f}")
-    print(f"unity_mhz = {unity / 1e6:.1f}")
-    print(f"buffer_phase_margin_deg = {buffer_margin:.2f}")
-    print(f"buffer_unity_mhz = {buffer_unity / 1e6:.1f}")
-    print(f"cmfb_phase_margin_deg = {min(cm_margins):.2f}")
-    print(f"a1_gain_db = {20 * np.log10(a1_dc):.2f}")
-    print(f"a2_gain_db = {20 * np.log10(a2_dc):.2f}")
-    print(f"b1_a1 = {b1_a1:.3f}")
-    print(f"b2_a2 = {b2_a2:.3f}")
-    print(f"balance = {b1_a1 / (b2_a2 + 1):.4f}")
+    print(f"trim_code = {trimmed}")
+    print(f"phase_margin_deg = {worst['margin']:.2f}")
+    print(f"buffer_phase_margin_deg = {worst['buffer_margin']:.2f}")
+    print(f"cmfb_phase_margin_deg = {worst['cm_margin']:.2f}")
+    for tag, code in (("code0", 0), ("code15", 15), ("code8", RESET_CODE), ("trimmed", trimmed)):
+        result = results[code]
+        print(f"phase_margin_{tag}_deg = {result['margin']:.2f}")
+        print(f"unity_{tag}_mhz = {result['unity'] / 1e6:.1f}")
+        print(f"buffer_phase_margin_{tag}_deg = {result['buffer_margin']:.2f}")
+        print(f"cmfb_phase_margin_{tag}_deg = {result['cm_margin']:.2f}")
+    reset = results[RESET_CODE]
+    print(f"buffer_unity_mhz = {reset['buffer_unity'] / 1e6:.1f}")
+    print(f"a1_gain_db = {20 * np.log10(reset['a1_dc']):.2f}")
+    print(f"a2_gain_db = {20 * np.log10(reset['a2_dc']):.2f}")
+    print(f"b1_a1 = {reset['b1_a1']:.3f}")
+    print(f"b2_a2 = {reset['b2_a2']:.3f}")
+    print(f"balance = {reset['b1_a1'] / (reset['b2_a2'] + 1):.4f}")
+    for code in (0, 15, trimmed):
+        print(f"balance_code{code} = {results[code]['b1_a1'] / (results[code]['b2_a2'] + 1):.4f}")
     print(f"vo_vx_max_mv = {vo_vx_mv:.3f}")
     print(f"buffer_gain = {buffer_gain:.5f}")
     print(f"buffer_gain_spread_pct = {buffer_spread:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
-    require_op(op_error)
+    require_op(max(result["op_error_mv"] for result in results.values()))
 
 
 if __name__ == "__main__":
-    spice.bench_main("loop", main, (LoopError, NetlistError))
+    spice.bench_main("loop", main, (LoopError, NetlistError, ResidueError, TrimError))

@@ -14,16 +14,16 @@ set wr_vecnames
 
 * operating point against the transient
 op
-let op_vop  = v(vop)
-let op_von  = v(von)
-let op_vxp  = v(xm.vxp)
-let op_vxn  = v(xm.vxn)
-let op_sump = v(xm.sump)
-let op_sumn = v(xm.sumn)
-let op_sp2  = v(xm.xcore.sp2)
-let op_sn2  = v(xm.xcore.sn2)
-let op_cmc1 = v(xm.xcore.cmc1)
-let op_cmc2 = v(xm.xcore.cmc2)
+let op_vop  = v(xadc.vop)
+let op_von  = v(xadc.von)
+let op_vxp  = v(xadc.xmdac.vxp)
+let op_vxn  = v(xadc.xmdac.vxn)
+let op_sump = v(xadc.xmdac.sump)
+let op_sumn = v(xadc.xmdac.sumn)
+let op_sp2  = v(xadc.xmdac.xcore.sp2)
+let op_sn2  = v(xadc.xmdac.xcore.sn2)
+let op_cmc1 = v(xadc.xmdac.xcore.cmc1)
+let op_cmc2 = v(xadc.xmdac.xcore.cmc2)
 echo "op_vop = $&op_vop"
 echo "op_von = $&op_von"
 echo "op_vxp = $&op_vxp"
@@ -40,9 +40,9 @@ alter @vzmp[acmag] = 1
 alter @vzmn[acmag] = 1
 alter @vzmn[acphase] = 180
 ac dec 20 1k 100g
-let va = v(xm.vxp_drv) - v(xm.vxn_drv)
-let vb = v(xm.vxp) - v(xm.vxn)
-let vo = v(vop) - v(von)
+let va = v(xadc.xmdac.vxp_drv) - v(xadc.xmdac.vxn_drv)
+let vb = v(xadc.xmdac.vxp) - v(xadc.xmdac.vxn)
+let vo = v(xadc.vop) - v(xadc.von)
 wrdata main_v.txt va vb vo
 alter @vzmp[acmag] = 0
 alter @vzmn[acmag] = 0
@@ -62,8 +62,8 @@ alter @vzbp[acmag] = 1
 alter @vzbn[acmag] = 1
 alter @vzbn[acphase] = 180
 ac dec 20 1k 100g
-let va = v(xm.vxn_drv) - v(xm.vxp_drv)
-let vb = v(xm.xcore.vxn_cb) - v(xm.xcore.vxp_cb)
+let va = v(xadc.xmdac.vxn_drv) - v(xadc.xmdac.vxp_drv)
+let vb = v(xadc.xmdac.xcore.vxn_cb) - v(xadc.xmdac.xcore.vxp_cb)
 wrdata buffer_v.txt va vb
 alter @vzbp[acmag] = 0
 alter @vzbn[acmag] = 0
@@ -81,8 +81,8 @@ alter @ckn[capacitance] = 1e-18
 * CM loops, at the CM control input of each OTA
 alter @vzc1[acmag] = 1
 ac dec 20 1k 100g
-let va = v(xm.xcore.cmc1)
-let vb = v(xm.xcore.cmc1_ota)
+let va = v(xadc.xmdac.xcore.cmc1)
+let vb = v(xadc.xmdac.xcore.cmc1_ota)
 wrdata cm1_v.txt va vb
 alter @vzc1[acmag] = 0
 alter @izc1[acmag] = 1
@@ -92,8 +92,8 @@ wrdata cm1_i.txt id
 alter @izc1[acmag] = 0
 alter @vzc2[acmag] = 1
 ac dec 20 1k 100g
-let va = v(xm.xcore.cmc2)
-let vb = v(xm.xcore.cmc2_ota)
+let va = v(xadc.xmdac.xcore.cmc2)
+let vb = v(xadc.xmdac.xcore.cmc2_ota)
 wrdata cm2_v.txt va vb
 alter @vzc2[acmag] = 0
 alter @izc2[acmag] = 1

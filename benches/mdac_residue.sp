@@ -1,188 +1,191 @@
-* mdac residue gain, first and recirculated residue
-
+* mdac_residue: analog macro converting DC inputs, levels from bench sources
 * ------------------------------------------------------------------------------
-* mdac_residue.sp    MDAC residue gain testbench
+* mdac_residue.sp    Transient fixture of the residue, loop and noise benches
 * ------------------------------------------------------------------------------
-* A residue with gain g is g * (x - D * VREF / 2) for an input x and decision D,
-* so the gains are taken with VREF = v(vrefp) - v(vrefn) and ideal decisions as
-*   g1 = res1 / (VIN - D1 * VREF / 2)     VIN sampled on bank A at 300 ns
-*   g2 = res2 / (res1 - D2 * VREF / 2)    res1 sampled on bank B at 400 ns
-* Both are 2 for an ideal MDAC, and err = 100 * (g / 2 - 1) in %. g2 is well
-* conditioned only when res1 - D2 * VREF / 2 is large (vin = 0.05 or +/-0.2).
+* The command benches put the corner's models, the cells, mdac, adc_analog and
+* their parameters ahead of this text, and append the lines that write out the
+* waveforms. Conversion j samples vin<j> at tsamp0 + j * 1 us with trim code
+* code<j>, for nconv conversions (at most twelve).
 
 .include spice/mdac.sp
+.include spice/adc_analog.sp
 
-.param code   = 8
-.param vin    = 0.05
-.param vcm    = {vdd/2}
-.param vref   = 0.5
-.param tr     = 0.3n
+* run parameters (the scripts override these)
+.param nconv=2 vcm={vdd/2} tramp=200n tclk=300n
+.param vin0=-0.4600 vin1=0.4850 vin2=0 vin3=0 vin4=0 vin5=0
++ vin6=0 vin7=0 vin8=0 vin9=0 vin10=0 vin11=0
+.param code0=8 code1=8 code2=8 code3=8 code4=8 code5=8
++ code6=8 code7=8 code8=8 code9=8 code10=8 code11=8
 
-* trim bits
-.param bit0   = {code - 2*floor(code/2)}
-.param bit1   = {floor(code/2) - 2*floor(code/4)}
-.param bit2   = {floor(code/4) - 2*floor(code/8)}
-.param bit3   = {floor(code/8)}
-
-* ideal decisions, +/-125 mV thresholds
-.param d1     = {vin > 0.125 ? 1 : (vin < -0.125 ? -1 : 0)}
-.param r1     = {2*vin - d1*vref}
-.param d2     = {r1 > 0.125 ? 1 : (r1 < -0.125 ? -1 : 0)}
-.csparam d1   = {d1}
-.csparam d2   = {d2}
-.param hi1    = {d1 > 0.5 ? 1 : 0}
-.param lo1    = {d1 < -0.5 ? 0 : 1}
-.param hi2    = {d2 > 0.5 ? 1 : 0}
-.param lo2    = {d2 < -0.5 ? 0 : 1}
-
-* ------------------------------------------------------------------------------
-* Supplies, references and input
-* ------------------------------------------------------------------------------
-
-VDD    vdd    0      {vdd}
-VDDB   vddb   0      {vdd}
-VCMS   cms    0      {vcm}
-VRPS   rps    0      {vcm + vref/2}
-VRNS   rns    0      {vcm - vref/2}
-RCM    cms    vcm    50
-RRP    rps    vrefp  100
-RRN    rns    vrefn  100
-
-VINP   ips    0      {vcm + vin/2}
-VINN   ins    0      {vcm - vin/2}
-RINP   ips    vinp   100
-RINN   ins    vinn   100
-
-* bias currents, sourced into the core
-IB1    vddb   ibias_a1  10u
-IB2    vddb   ibias_a2  10u
-IB3    vddb   vbias     10u
-
-* trim code
-VT0    trim0  0      {bit0*vdd}
-VT1    trim1  0      {bit1*vdd}
-VT2    trim2  0      {bit2*vdd}
-VT3    trim3  0      {bit3*vdd}
+* timing
+* The first sampling edge is the seventh clock edge, after the supply ramp and
+* three full tracking cycles. Levels move 0.2 ns after each falling clock edge,
+* as the logic's outputs do, and the code 20 ns into cycle 8.
+.param tsamp0={tclk + 600.5n}
+.param tlevel={tsamp0 - 49.8n}
+.param tvin={tsamp0 + 20n}
+.param ttrim={tsamp0 + 720n}
+.param tedge=1n
+.csparam tsamp0={tsamp0}
+.csparam tstop={tsamp0 + nconv*1u - 250n}
+.csparam nconv={nconv}
+.param reltol_tran=5e-4
+.csparam reltol_tran={reltol_tran}
+.func bit(c, b) {floor(c/2**b) - 2*floor(c/2**(b+1))}
 
 * ------------------------------------------------------------------------------
-* Phases
-* ------------------------------------------------------------------------------
-* The sources follow the phase generator at ss_cold, where its steps are
-* slowest. Cycles 8, 9 and 0 start at 0, 100 and 200 ns, cycle 1 at 300 ns and
-* cycle 2 at 400 ns. Both banks track during the first 2 ns so that no plate
-* floats in the operating point.
-
-* step times after each rising edge
-.param t1     = 0.5n
-.param tck1   = 1.0n
-.param trs    = 1.7n
-.param t3     = 1.85n
-.param tck2   = 1.9n
-.param t5t    = 8.7n
-.param t5r    = 9.0n
-.param t5     = 9.15n
-
-VRST   rst     0  PWL(0 {vdd} {300n+t5r} {vdd} {300n+t5r+tr} 0 {400n+trs} 0 {400n+trs+tr} {vdd}
-+                     {400n+t5r} {vdd} {400n+t5r+tr} 0 {500n+trs} 0 {500n+trs+tr} {vdd})
-VRSTB  rst_b   0  PWL(0 0 {300n+t5r} 0 {300n+t5r+tr} {vdd} {400n+trs} {vdd} {400n+trs+tr} 0
-+                     {400n+t5r} 0 {400n+t5r+tr} {vdd} {500n+trs} {vdd} {500n+trs+tr} 0)
-
-VTA    top_a   0  PWL(0 {vdd} {300n+t1} {vdd} {300n+t1+tr} 0 {400n+t5t} 0 {400n+t5t+tr} {vdd}
-+                     {500n+t1} {vdd} {500n+t1+tr} 0)
-VBIA   bvin_a  0  PWL(0 {vdd} {300n+t3} {vdd} {300n+t3+tr} 0)
-VBIAB  bvin_a_b 0 PWL(0 0 {300n+t3} 0 {300n+t3+tr} {vdd})
-VBOA   bvo_a   0  PWL(0 0 {400n+t5} 0 {400n+t5+tr} {vdd} {500n+t3} {vdd} {500n+t3+tr} 0)
-VBOAB  bvo_a_b 0  PWL(0 {vdd} {400n+t5} {vdd} {400n+t5+tr} 0 {500n+t3} 0 {500n+t3+tr} {vdd})
-VAA    amp_a   0  PWL(0 0 {300n+t5} 0 {300n+t5+tr} {vdd} {400n+t3} {vdd} {400n+t3+tr} 0)
-VAAB   amp_a_b 0  PWL(0 {vdd} {300n+t5} {vdd} {300n+t5+tr} 0 {400n+t3} 0 {400n+t3+tr} {vdd})
-
-VTB    top_b   0  PWL(0 {vdd} 2n {vdd} {2n+tr} 0 {300n+t5t} 0 {300n+t5t+tr} {vdd} {400n+t1} {vdd} {400n+t1+tr} 0)
-VBOB   bvo_b   0  PWL(0 {vdd} 2n {vdd} {2n+tr} 0 {300n+t5} 0 {300n+t5+tr} {vdd} {400n+t3} {vdd} {400n+t3+tr} 0)
-VBOBB  bvo_b_b 0  PWL(0 0 2n 0 {2n+tr} {vdd} {300n+t5} {vdd} {300n+t5+tr} 0 {400n+t3} 0 {400n+t3+tr} {vdd})
-VAB    amp_b   0  PWL(0 0 {400n+t5} 0 {400n+t5+tr} {vdd} {500n+t3} {vdd} {500n+t3+tr} 0)
-VABB   amp_b_b 0  PWL(0 {vdd} {400n+t5} {vdd} {400n+t5+tr} 0 {500n+t3} 0 {500n+t3+tr} {vdd})
-
-VMI    mux_vin   0  PWL(0 {vdd} {300n+t3} {vdd} {300n+t3+tr} 0)
-VMIB   mux_vin_b 0  PWL(0 0 {300n+t3} 0 {300n+t3+tr} {vdd})
-VMO    mux_vo    0  PWL(0 0 {300n+t5} 0 {300n+t5+tr} {vdd} {400n+t3} {vdd} {400n+t3+tr} 0
-+                       {400n+t5} 0 {400n+t5+tr} {vdd} {500n+t3} {vdd} {500n+t3+tr} 0)
-VMOB   mux_vo_b  0  PWL(0 {vdd} {300n+t5} {vdd} {300n+t5+tr} 0 {400n+t3} 0 {400n+t3+tr} {vdd}
-+                       {400n+t5} {vdd} {400n+t5+tr} 0 {500n+t3} {vdd} {500n+t3+tr} 0)
-
-* CMFB refresh clocks
-* The pairs swap once a cycle inside the reset of each rising edge. clk_a starts
-* high so that no refresh cap floats in the operating point.
-VCKA   clk_a   0  PULSE({vdd} 0 {100n+tck1} {tr} {tr} {100n+tck2-tck1-tr} 200n)
-VCKB   clk_b   0  PULSE(0 {vdd} {100n+tck2} {tr} {tr} {100n+tck1-tck2-tr} 200n)
-
-* decisions, valid 2.5 ns after each edge
-VDH    dec_hi  0  PWL(0 0 302.5n 0 {302.5n+tr} {hi1*vdd} 402.5n {hi1*vdd} {402.5n+tr} {hi2*vdd})
-VDL    dec_lo  0  PWL(0 {vdd} 302.5n {vdd} {302.5n+tr} {lo1*vdd} 402.5n {lo1*vdd} {402.5n+tr} {lo2*vdd})
-
-* ------------------------------------------------------------------------------
-* Device under test
+* Supply, bench references and IREF
 * ------------------------------------------------------------------------------
 
-XM     vdd 0 vinp vinn vrefp vrefn vcm ibias_a1 ibias_a2 vbias
-+      trim0 trim1 trim2 trim3 dec_hi dec_lo
-+      top_a bvin_a bvin_a_b bvo_a bvo_a_b amp_a amp_a_b
-+      top_b bvo_b bvo_b_b amp_b amp_b_b
-+      rst rst_b clk_a clk_b mux_vin mux_vin_b mux_vo mux_vo_b cmpp cmpn vop von  mdac
+vdd   vdd    0 pwl(0 0 {tramp} {vdd})
+vcms  vcm_s  0 pwl(0 0 {tramp} {vcm})
+vrps  vrp_s  0 pwl(0 0 {tramp} {vcm+0.25})
+vrns  vrn_s  0 pwl(0 0 {tramp} {vcm-0.25})
+rcm   vcm_s  vcm   50
+rrp   vrp_s  vrefp 50
+rrn   vrn_s  vrefn 50
+ccm   vcm    0 20p
+crp   vrefp  0 20p
+crn   vrefn  0 20p
+vref_sup iref_s 0 {vdd}
+iref  iref_s iref 10u
 
-* comparator inputs
-CCP    cmpp    0  20f
-CCN    cmpn    0  20f
+* ------------------------------------------------------------------------------
+* Input, stepped 20 ns after each sampling edge
+* ------------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+.param tv1={tvin+0u} tv2={tvin+1u} tv3={tvin+2u} tv4={tvin+3u} tv5={tvin+4u} tv6={tvin+5u}
++ tv7={tvin+6u} tv8={tvin+7u} tv9={tvin+8u} tv10={tvin+9u} tv11={tvin+10u}
+vinp  inp_s 0 pwl(0 0 {tramp} {vcm+vin0/2}
++ {tv1} {vcm+vin0/2} {tv1+tedge} {vcm+vin1/2}   {tv2} {vcm+vin1/2} {tv2+tedge} {vcm+vin2/2}
++ {tv3} {vcm+vin2/2} {tv3+tedge} {vcm+vin3/2}   {tv4} {vcm+vin3/2} {tv4+tedge} {vcm+vin4/2}
++ {tv5} {vcm+vin4/2} {tv5+tedge} {vcm+vin5/2}   {tv6} {vcm+vin5/2} {tv6+tedge} {vcm+vin6/2}
++ {tv7} {vcm+vin6/2} {tv7+tedge} {vcm+vin7/2}   {tv8} {vcm+vin7/2} {tv8+tedge} {vcm+vin8/2}
++ {tv9} {vcm+vin8/2} {tv9+tedge} {vcm+vin9/2}   {tv10} {vcm+vin9/2} {tv10+tedge} {vcm+vin10/2}
++ {tv11} {vcm+vin10/2} {tv11+tedge} {vcm+vin11/2})
+vinn  inn_s 0 pwl(0 0 {tramp} {vcm-vin0/2}
++ {tv1} {vcm-vin0/2} {tv1+tedge} {vcm-vin1/2}   {tv2} {vcm-vin1/2} {tv2+tedge} {vcm-vin2/2}
++ {tv3} {vcm-vin2/2} {tv3+tedge} {vcm-vin3/2}   {tv4} {vcm-vin3/2} {tv4+tedge} {vcm-vin4/2}
++ {tv5} {vcm-vin4/2} {tv5+tedge} {vcm-vin5/2}   {tv6} {vcm-vin5/2} {tv6+tedge} {vcm-vin6/2}
++ {tv7} {vcm-vin6/2} {tv7+tedge} {vcm-vin7/2}   {tv8} {vcm-vin7/2} {tv8+tedge} {vcm-vin8/2}
++ {tv9} {vcm-vin8/2} {tv9+tedge} {vcm-vin9/2}   {tv10} {vcm-vin9/2} {tv10+tedge} {vcm-vin10/2}
++ {tv11} {vcm-vin10/2} {tv11+tedge} {vcm-vin11/2})
+rinp  inp_s vinp 100
+rinn  inn_s vinn 100
+
+* ------------------------------------------------------------------------------
+* Clock and trim pins
+* ------------------------------------------------------------------------------
+
+vclk  clk_s 0 pulse(0 {vdd} {tclk} {tedge} {tedge} 49n 100n)
+rclk  clk_s clk 100
+
+* each bit steps 20 ns into cycle 8 of the conversion before
+.param tt1={ttrim+0u} tt2={ttrim+1u} tt3={ttrim+2u} tt4={ttrim+3u} tt5={ttrim+4u} tt6={ttrim+5u}
++ tt7={ttrim+6u} tt8={ttrim+7u} tt9={ttrim+8u} tt10={ttrim+9u} tt11={ttrim+10u}
+.param b00={bit(code0,0)} b01={bit(code1,0)} b02={bit(code2,0)} b03={bit(code3,0)} b04={bit(code4,0)}
++ b05={bit(code5,0)} b06={bit(code6,0)} b07={bit(code7,0)} b08={bit(code8,0)} b09={bit(code9,0)}
++ b010={bit(code10,0)} b011={bit(code11,0)}
+.param b10={bit(code0,1)} b11={bit(code1,1)} b12={bit(code2,1)} b13={bit(code3,1)} b14={bit(code4,1)}
++ b15={bit(code5,1)} b16={bit(code6,1)} b17={bit(code7,1)} b18={bit(code8,1)} b19={bit(code9,1)}
++ b110={bit(code10,1)} b111={bit(code11,1)}
+.param b20={bit(code0,2)} b21={bit(code1,2)} b22={bit(code2,2)} b23={bit(code3,2)} b24={bit(code4,2)}
++ b25={bit(code5,2)} b26={bit(code6,2)} b27={bit(code7,2)} b28={bit(code8,2)} b29={bit(code9,2)}
++ b210={bit(code10,2)} b211={bit(code11,2)}
+.param b30={bit(code0,3)} b31={bit(code1,3)} b32={bit(code2,3)} b33={bit(code3,3)} b34={bit(code4,3)}
++ b35={bit(code5,3)} b36={bit(code6,3)} b37={bit(code7,3)} b38={bit(code8,3)} b39={bit(code9,3)}
++ b310={bit(code10,3)} b311={bit(code11,3)}
+vt0   trim0 0 pwl(0 0 {tramp} {vdd*b00}
++ {tt1} {vdd*b00} {tt1+tedge} {vdd*b01}   {tt2} {vdd*b01} {tt2+tedge} {vdd*b02}
++ {tt3} {vdd*b02} {tt3+tedge} {vdd*b03}   {tt4} {vdd*b03} {tt4+tedge} {vdd*b04}
++ {tt5} {vdd*b04} {tt5+tedge} {vdd*b05}   {tt6} {vdd*b05} {tt6+tedge} {vdd*b06}
++ {tt7} {vdd*b06} {tt7+tedge} {vdd*b07}   {tt8} {vdd*b07} {tt8+tedge} {vdd*b08}
++ {tt9} {vdd*b08} {tt9+tedge} {vdd*b09}   {tt10} {vdd*b09} {tt10+tedge} {vdd*b010}
++ {tt11} {vdd*b010} {tt11+tedge} {vdd*b011})
+vt1   trim1 0 pwl(0 0 {tramp} {vdd*b10}
++ {tt1} {vdd*b10} {tt1+tedge} {vdd*b11}   {tt2} {vdd*b11} {tt2+tedge} {vdd*b12}
++ {tt3} {vdd*b12} {tt3+tedge} {vdd*b13}   {tt4} {vdd*b13} {tt4+tedge} {vdd*b14}
++ {tt5} {vdd*b14} {tt5+tedge} {vdd*b15}   {tt6} {vdd*b15} {tt6+tedge} {vdd*b16}
++ {tt7} {vdd*b16} {tt7+tedge} {vdd*b17}   {tt8} {vdd*b17} {tt8+tedge} {vdd*b18}
++ {tt9} {vdd*b18} {tt9+tedge} {vdd*b19}   {tt10} {vdd*b19} {tt10+tedge} {vdd*b110}
++ {tt11} {vdd*b110} {tt11+tedge} {vdd*b111})
+vt2   trim2 0 pwl(0 0 {tramp} {vdd*b20}
++ {tt1} {vdd*b20} {tt1+tedge} {vdd*b21}   {tt2} {vdd*b21} {tt2+tedge} {vdd*b22}
++ {tt3} {vdd*b22} {tt3+tedge} {vdd*b23}   {tt4} {vdd*b23} {tt4+tedge} {vdd*b24}
++ {tt5} {vdd*b24} {tt5+tedge} {vdd*b25}   {tt6} {vdd*b25} {tt6+tedge} {vdd*b26}
++ {tt7} {vdd*b26} {tt7+tedge} {vdd*b27}   {tt8} {vdd*b27} {tt8+tedge} {vdd*b28}
++ {tt9} {vdd*b28} {tt9+tedge} {vdd*b29}   {tt10} {vdd*b29} {tt10+tedge} {vdd*b210}
++ {tt11} {vdd*b210} {tt11+tedge} {vdd*b211})
+vt3   trim3 0 pwl(0 0 {tramp} {vdd*b30}
++ {tt1} {vdd*b30} {tt1+tedge} {vdd*b31}   {tt2} {vdd*b31} {tt2+tedge} {vdd*b32}
++ {tt3} {vdd*b32} {tt3+tedge} {vdd*b33}   {tt4} {vdd*b33} {tt4+tedge} {vdd*b34}
++ {tt5} {vdd*b34} {tt5+tedge} {vdd*b35}   {tt6} {vdd*b35} {tt6+tedge} {vdd*b36}
++ {tt7} {vdd*b36} {tt7+tedge} {vdd*b37}   {tt8} {vdd*b37} {tt8+tedge} {vdd*b38}
++ {tt9} {vdd*b38} {tt9+tedge} {vdd*b39}   {tt10} {vdd*b39} {tt10+tedge} {vdd*b310}
++ {tt11} {vdd*b310} {tt11+tedge} {vdd*b311})
+
+* ------------------------------------------------------------------------------
+* Sequence levels
+* ------------------------------------------------------------------------------
+* One conversion of the control logic, repeated every microsecond from the
+* falling edge before the first sampling edge: cycles 1 to 7 alternate bank A
+* amplifying (lv2, lv3) and bank B amplifying (lv1, lv4), and cycles 8, 9 and 0
+* track VIN in reset (lv0, lv5, lv6). The levels hold the tracking pattern
+* from the start, as the logic's do after reset.
+
+.param c1={tedge} c2={100n} c3={200n} c4={300n} c5={400n} c6={500n} c7={600n} c8={700n} cend={1u}
+vlv0  lv0 0 pwl(0 {vdd} {c1} 0 {c8} 0 {c8+tedge} {vdd} {cend} {vdd}) r=0 td={tlevel}
+vlv5  lv5 0 pwl(0 {vdd} {c1} 0 {c8} 0 {c8+tedge} {vdd} {cend} {vdd}) r=0 td={tlevel}
+vlv6  lv6 0 pwl(0 {vdd} {c1} 0 {c8} 0 {c8+tedge} {vdd} {cend} {vdd}) r=0 td={tlevel}
+vlv2  lv2 0 pwl(0 0 {c1} {vdd} {c2} {vdd} {c2+tedge} 0 {c3} 0 {c3+tedge} {vdd} {c4} {vdd} {c4+tedge} 0
++ {c5} 0 {c5+tedge} {vdd} {c6} {vdd} {c6+tedge} 0 {c7} 0 {c7+tedge} {vdd} {c8} {vdd} {c8+tedge} 0 {cend} 0)
++ r=0 td={tlevel}
+vlv3  lv3 0 pwl(0 0 {c1} {vdd} {c2} {vdd} {c2+tedge} 0 {c3} 0 {c3+tedge} {vdd} {c4} {vdd} {c4+tedge} 0
++ {c5} 0 {c5+tedge} {vdd} {c6} {vdd} {c6+tedge} 0 {c7} 0 {c7+tedge} {vdd} {c8} {vdd} {c8+tedge} 0 {cend} 0)
++ r=0 td={tlevel}
+vlv1  lv1 0 pwl(0 0 {c2} 0 {c2+tedge} {vdd} {c3} {vdd} {c3+tedge} 0 {c4} 0 {c4+tedge} {vdd}
++ {c5} {vdd} {c5+tedge} 0 {c6} 0 {c6+tedge} {vdd} {c7} {vdd} {c7+tedge} 0 {cend} 0) r=0 td={tlevel}
+vlv4  lv4 0 pwl(0 0 {c2} 0 {c2+tedge} {vdd} {c3} {vdd} {c3+tedge} 0 {c4} 0 {c4+tedge} {vdd}
++ {c5} {vdd} {c5+tedge} 0 {c6} 0 {c6+tedge} {vdd} {c7} {vdd} {c7+tedge} 0 {cend} 0) r=0 td={tlevel}
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+xadc vdd 0 vinp vinn vrefp vrefn vcm iref clk trim0 trim1 trim2 trim3
++ lv0 lv1 lv2 lv3 lv4 lv5 lv6 dec_hi dec_lo adc_analog
 
 .control
 set num_threads=1
-save v(xm.xcore.vrep) v(vop) v(von) v(vxp) v(vxn) v(vinp) v(vinn) v(vrefp) v(vrefn) i(VDD) v(cmpp) v(cmpn)
-+ v(xm.vxp) v(xm.vxn) v(xm.sump) v(xm.sumn) v(xm.xcore.cmc1) v(xm.xcore.cmc2) v(xm.xcore.sp2) v(xm.xcore.sn2)
-tran 0.1n 505n
-let vo = v(vop) - v(von)
-let vx = v(xm.vxp) - v(xm.vxn)
+set wr_singlescale
+set wr_vecnames
+save xadc.vop xadc.von vinp vinn vrefp vrefn dec_hi dec_lo xadc.rst
++ xadc.top_a xadc.top_b xadc.bvin_a xadc.bvo_a xadc.bvo_b xadc.amp_a xadc.amp_b xadc.mux_vin xadc.mux_vo
+* Gear at reltol 5e-4 stopped on a timestep too small at node vcm, 0.3 ns
+* after a clock edge, with step ceilings of 2 ns and 1 ns alike. The
+* trapezoidal rule at 5e-4 ran through at half the CPU time of gear at 1e-4,
+* so it is the default and gear takes the tighter retry.
+if reltol_tran < 4e-4
+  option method=gear reltol=$&reltol_tran
+else
+  option method=trap reltol=$&reltol_tran
+end
+tran 0.1n $&tstop 0 2n uic
+let vo = v(xadc.vop) - v(xadc.von)
 let vi = v(vinp) - v(vinn)
 let vr = v(vrefp) - v(vrefn)
-let vocm = (v(vop) + v(von)) / 2
-let vxcm = (v(xm.vxp) + v(xm.vxn)) / 2
 
-* residues at the end of each amplify window
-meas tran vin_s  find vi  at=300n
-meas tran vref_s find vr at=399n
-meas tran res1   find vo    at=399.9n
-meas tran res2   find vo    at=499.9n
-meas tran vx1    find vx    at=399.9n
-meas tran vx2    find vx    at=499.9n
-meas tran res1_early find vo at=379.9n
-meas tran res2_early find vo at=479.9n
-
-let g1 = res1 / (vin_s - d1 * vref_s / 2)
-let g2 = res2 / (res1 - d2 * vref_s / 2)
-let err1_pct = 100 * (g1 / 2 - 1)
-let err2_pct = 100 * (g2 / 2 - 1)
-print d1 d2 vin_s res1 res2 g1 g2 err1_pct err2_pct
-
-* settling, last 20 ns of each window
-let settle1_uv = 1e6 * (res1 - res1_early)
-let settle2_uv = 1e6 * (res2 - res2_early)
-print settle1_uv settle2_uv
-
-* operating points late in amplify
-meas tran sump_v find v(xm.sump) at=399n
-meas tran sumn_v find v(xm.sumn) at=399n
-meas tran sp2_v  find v(xm.xcore.sp2) at=399n
-meas tran cmc1_v find v(xm.xcore.cmc1) at=399n
-meas tran cmc2_v find v(xm.xcore.cmc2) at=399n
-meas tran vocm_v find vocm at=399n
-meas tran vxcm_v find vxcm at=399n
-meas tran vrep_v find v(xm.xcore.vrep) at=399n
-print sump_v sumn_v sp2_v cmc1_v cmc2_v vocm_v vxcm_v vrep_v
-
-* supply current in the first amplify cycle, bias currents excluded
-meas tran ivdd avg i(VDD) from=310n to=400n
-let idd_ua = -ivdd * 1e6
-print idd_ua
+* residues of each conversion at the start of the edges that sample them
+let j = 0
+while j lt nconv
+  let k = 1
+  while k le 7
+    let tres = tsamp0 + j*1u + k*100n - 0.5n
+    meas tran res find vo at=$&tres
+    let index = 10*(j + 1) + k
+    echo "res_$&index = $&res"
+    let k = k + 1
+  end
+  let j = j + 1
+end
 .endc
-
-.end

@@ -9,16 +9,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.netlist import NetlistError                                # noqa: E402
+from cyclic_adc.residue import ResidueError                                # noqa: E402
 from cyclic_adc.noise import charge_on_cf_uv, input_noise_uv             # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists,  # noqa: E402
                               require_op, steady_state)
 
-PHASES = {
-    "reset": {"p_top_a": 1, "p_bvin_a": 1, "p_bvo_a": 0, "p_amp_a": 0, "p_top_b": 0, "p_bvo_b": 0, "p_amp_b": 0,
-              "p_rst": 1, "p_mux_vin": 1},
-    "amplify": {"p_top_a": 0, "p_bvin_a": 0, "p_bvo_a": 0, "p_amp_a": 1, "p_top_b": 1, "p_bvo_b": 1, "p_amp_b": 0,
-                "p_rst": 0, "p_mux_vin": 0},
-}
 RESULTS = ("bank_a_uv", "bank_b_uv", "a2_charge_uv", "a1_node_uv")
 CF = 200e-15                     # feedback capacitor of a bank, per side
 
@@ -26,13 +21,13 @@ CF = 200e-15                     # feedback capacitor of a bank, per side
 def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
-    tran = steady_state(header, netlist, folder, RESET_CODE)
+    tran = steady_state(header, netlist, folder, (RESET_CODE,))[RESET_CODE]
     includes = probed_netlists(netlist, folder)
     deck = spice.read(os.path.join(spice.ROOT, "benches", "noise_ac.sp"))
     runs, op_error = {}, 0.0
-    for state, phases in PHASES.items():
+    for state in ("reset", "amplify"):
         runs[state] = spice.run(f"noise_{state}", deck, folder, header, os.path.join(folder, "cells_probed.spice"),
-                                includes=includes, overrides=hold_params(tran[state], RESET_CODE, phases),
+                                includes=includes, overrides=hold_params(tran[state], RESET_CODE),
                                 expect=RESULTS)
         op_error = max(op_error, check_op(tran[state], runs[state]))
 
@@ -48,4 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main("noise", main, (NetlistError,))
+    spice.bench_main("noise", main, (NetlistError, ResidueError))

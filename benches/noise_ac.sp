@@ -11,23 +11,23 @@
 
 .include benches/mdac_static.inc
 
-bsa  nsa 0 v = 0.5*(v(xm.xbka.csp)+v(xm.xbka.cfp)) - v(xm.xbka.tpp) - 0.5*(v(xm.xbka.csn)+v(xm.xbka.cfn)) + v(xm.xbka.tpn)
-bsb  nsb 0 v = 0.5*(v(xm.xbkb.csp)+v(xm.xbkb.cfp)) - v(xm.xbkb.tpp) - 0.5*(v(xm.xbkb.csn)+v(xm.xbkb.cfn)) + v(xm.xbkb.tpn)
-bq2  nq2 0 v = 2.2*(v(xm.xcore.sp2)-v(xm.xcore.sn2)) - (v(vop)-v(von)) + (v(xm.vxp)-v(xm.vxn))
+bsa  nsa 0 v = 0.5*(v(xadc.xmdac.xbka.csp)+v(xadc.xmdac.xbka.cfp)) - v(xadc.xmdac.xbka.tpp) - 0.5*(v(xadc.xmdac.xbka.csn)+v(xadc.xmdac.xbka.cfn)) + v(xadc.xmdac.xbka.tpn)
+bsb  nsb 0 v = 0.5*(v(xadc.xmdac.xbkb.csp)+v(xadc.xmdac.xbkb.cfp)) - v(xadc.xmdac.xbkb.tpp) - 0.5*(v(xadc.xmdac.xbkb.csn)+v(xadc.xmdac.xbkb.cfn)) + v(xadc.xmdac.xbkb.tpn)
+bq2  nq2 0 v = 2.2*(v(xadc.xmdac.xcore.sp2)-v(xadc.xmdac.xcore.sn2)) - (v(xadc.vop)-v(xadc.von)) + (v(xadc.xmdac.vxp)-v(xadc.xmdac.vxn))
 
 .control
 set num_threads=1
 op
-let op_vop  = v(vop)
-let op_von  = v(von)
-let op_vxp  = v(xm.vxp)
-let op_vxn  = v(xm.vxn)
-let op_sump = v(xm.sump)
-let op_sumn = v(xm.sumn)
-let op_sp2  = v(xm.xcore.sp2)
-let op_sn2  = v(xm.xcore.sn2)
-let op_cmc1 = v(xm.xcore.cmc1)
-let op_cmc2 = v(xm.xcore.cmc2)
+let op_vop  = v(xadc.vop)
+let op_von  = v(xadc.von)
+let op_vxp  = v(xadc.xmdac.vxp)
+let op_vxn  = v(xadc.xmdac.vxn)
+let op_sump = v(xadc.xmdac.sump)
+let op_sumn = v(xadc.xmdac.sumn)
+let op_sp2  = v(xadc.xmdac.xcore.sp2)
+let op_sn2  = v(xadc.xmdac.xcore.sn2)
+let op_cmc1 = v(xadc.xmdac.xcore.cmc1)
+let op_cmc2 = v(xadc.xmdac.xcore.cmc2)
 echo "op_vop = $&op_vop"
 echo "op_von = $&op_von"
 echo "op_vxp = $&op_vxp"
@@ -48,7 +48,7 @@ echo "bank_b_uv = $&bank_b_uv"
 noise v(nq2) vinp dec 20 1k 100g
 let a2_charge_uv = onoise_total * 1e6
 echo "a2_charge_uv = $&a2_charge_uv"
-noise v(xm.sump, xm.sumn) vinp dec 20 1k 100g
+noise v(xadc.xmdac.sump, xadc.xmdac.sumn) vinp dec 20 1k 100g
 let a1_node_uv = onoise_total * 1e6
 echo "a1_node_uv = $&a1_node_uv"
 .endc

@@ -51,7 +51,7 @@ CMVOB  mux_vo_b   0  20f
 .control
 set num_threads=1
 save all i(VDD)
-tran 0.02n 222n
+tran 0.02n 232n
 let vmid = v(vdd)[0] / 2
 set vmid = "$&vmid"
 
@@ -117,6 +117,20 @@ let close5[8] = b_ampbb - e3
 let close5[9] = b_muxvo2 - e3
 let close5[10] = b_rstoff - e3
 
+* reset release ahead of every closing
+let lead = vector(9)
+let lead[0] = a_amp - a_rst
+let lead[1] = a_ampb - a_rst
+let lead[2] = a_topb - a_rst
+let lead[3] = a_bvob - a_rst
+let lead[4] = a_muxvo - a_rst
+let lead[5] = b_topa - b_rstoff
+let lead[6] = b_bvoa - b_rstoff
+let lead[7] = b_ampbb - b_rstoff
+let lead[8] = b_muxvo2 - b_rstoff
+let reset_lead_ns = vecmin(lead) * 1e9
+print reset_lead_ns
+
 * refresh clocks, one pair opening and the other closing at each rising edge
 meas tran a_cka    when v(clk_a)=$vmid     cross=1 td=105n
 meas tran a_ckb    when v(clk_b)=$vmid     cross=1 td=105n
@@ -131,7 +145,7 @@ let ckclose[1] = max(b_cka, b_ckb) - e3
 
 * no overlap near the edges, no transition in mid cycle
 let ckboth = v(clk_a) * v(clk_b)
-meas tran ck_overlap max ckboth from=100n to=222n
+meas tran ck_overlap max ckboth from=100n to=232n
 meas tran cka_hi max v(clk_a) from=125n to=205n
 meas tran cka_lo min v(clk_a) from=125n to=205n
 meas tran ckb_hi max v(clk_b) from=125n to=205n

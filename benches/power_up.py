@@ -14,13 +14,12 @@ from cyclic_adc.transfer import DC_CODES                                  # noqa
 
 def main():
     header, netlist, folder = spice.environment()
-    codes, analog_mw, reversals, repeated = run_converter("power_up", folder, spice.read(header), netlist,
-                                                          RESET_CODE, runs=4)
+    run = run_converter("power_up", folder, spice.read(header), netlist, RESET_CODE, runs=4)
     logic_mw = logic_power_uw() / 1000
-    report(codes, codes - DC_CODES, reversals, repeated)
-    print(f"power_analog_mw = {analog_mw:.4f}")
+    report(run.codes, run.codes - DC_CODES, run.reversals, run.repeated)
+    print(f"power_analog_mw = {run.power_mw:.4f}")
     print(f"power_logic_mw = {logic_mw:.4f}")
-    print(f"power_mw = {analog_mw + logic_mw:.4f}")
+    print(f"power_mw = {run.power_mw + logic_mw:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -2,43 +2,63 @@
 # ------------------------------------------------------------------------------
 # residue.py    Trim at 1.2 V and 27 C, residue gain at the corner
 # ------------------------------------------------------------------------------
+import json
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
-from cyclic_adc.residue import TESTER_CODES, draw_spread, run_mdac, trim_at_process   # noqa: E402
-from cyclic_adc.trim import TrimError                                      # noqa: E402
+from cyclic_adc.residue import (TESTER_CODES, ResidueError, draw_spread,   # noqa: E402
+                                run_fixtures, tester_data)
+from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
 
 
 def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
-    result, caps = trim_at_process(header, netlist, folder)
-
-    # the corner with the code held; a mismatch sample needs only the held code
+    supply = float(os.environ["SIGNOFF_VDD"])
+    at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
     sample = "_mismatch" in header
-    at_corner = {}
-    for code in (result.code,) + (() if sample else TESTER_CODES):
-        if code not in at_corner:
-            at_corner[code], drawn = run_mdac("corner", header, netlist, folder, code)
-            caps += drawn
-    held = at_corner[result.code]
+
+    # tester codes at trim conditions, and at the corner beside them
+    runs = [("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)]
+    if not (at_trim or sample):
+        runs.append(("corner", header, TESTER_CODES, supply))
+    done = run_fixtures(runs, folder, netlist)
+    tester = tester_data(done[0].gains)
+    with open(os.path.join(folder, "tester.json"), "w") as handle:
+        json.dump(tester, handle, indent=1)
+    result = trim(ModelTester.from_dict(tester))
+
+    # the corner with the code held
+    at_corner = dict(done[0].gains) if at_trim else (dict(done[1].gains) if len(done) > 1 else {})
+    if result.code not in at_corner:
+        held = run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
+        done += held
+        at_corner[result.code] = held[0].gains[result.code]
+    corner = at_corner[result.code]
 
     print(f"trim_code = {result.code}")
     print(f"trim_gain = {result.gain:.6f}")
-    print(f"gain_error_pct = {abs(held.error_pct()):.4f}")
+    print(f"gain_error_pct = {abs(corner.error_pct()):.4f}")
     if not sample:
         print(f"gain_error_untrimmed_pct = {abs(at_corner[RESET_CODE].error_pct()):.4f}")
         print(f"gain_error_code0_pct = {at_corner[0].error_pct():.4f}")
         print(f"gain_error_code15_pct = {at_corner[15].error_pct():.4f}")
-    print(f"gain_a_trimmed = {held.gain_a:.6f}")
-    print(f"gain_b_trimmed = {held.gain_b:.6f}")
-    print(f"offset_mv = {held.offset_v * 1e3:.4f}")
-    print(f"cap_draw_spread_af = {draw_spread(caps):.6f}")
+    print(f"gain_a_trimmed = {corner.gain_a:.6f}")
+    print(f"gain_b_trimmed = {corner.gain_b:.6f}")
+    print(f"offset_a_mv = {corner.offset_a_v * 1e3:.4f}")
+    print(f"offset_b_mv = {corner.offset_b_v * 1e3:.4f}")
+    print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
+    print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
+    print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
+    print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    spice.bench_main("residue", main, (TrimError,))
+    spice.bench_main("residue", main, (TrimError, ResidueError))

@@ -99,3 +99,80 @@ The table gives the failing case, its severity, the fix and the test or run that
      - Ca/Cb mismatch belongs in the budget, which asks for a span of +/-0.6 % in steps of 0.08 %. Not done yet.
      - ``residue`` bench with six mismatch samples at each corner. The span stays at about +/-0.42 % at tt in
        steps of 0.041 to 0.069 %, so this case is listed as pending.
+
+2. Review of the first circuit
+==============================
+
+The first whole circuit was reviewed against the specification with its schematic runs. Findings F1 to F8 were
+accepted. The table gives the failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The residue fixture drove the switches from PWL sources timed for ss_cold, biased the core from ideal
+       current sources, took ideal decisions, left the comparators and the mux off VO and fitted the gain from
+       two inputs at +/-0.1 V. The loop and noise fixtures had the same ideal bias.
+     - blocking
+     - Every fixture that feeds a row is the analog macro itself (``adc_analog``) with its bias cell on the bench
+       IREF, the transistor phasegen on CLK and the real comparators. Only the phase levels come from bench
+       sources. Each bank's gain is fitted by least squares over the residues of several conversions.
+     - ``residue``, ``loop`` and ``noise`` benches at every corner.
+   * - F2
+     - No run compared the residue bench with the whole converter, and the two disagreed by up to 1.7 % at
+       ff_hot.
+     - blocking
+     - The ``convert`` bench fits each bank's residue gain from the converter's own VO at its sampling instants,
+       with the decisions that the converter made, and prints its difference from the residue bench.
+     - ``convert`` bench at every corner.
+   * - F3
+     - Step 5 raced the reset release. At ff_hot rst crossed VDD/2 at 5.52 ns while the comparator mux closed at
+       5.48 ns and the amplify switches at 5.55 ns, so the comparator and bank charge landed on VO while the
+       reset still conducted.
+     - blocking
+     - Every step-5 closing in phasegen waits for rst_b to have risen at the reset gates, plus one delay stage.
+     - ``residue`` bench: ``reset_lead_ns``, a row of the project's own configuration. ``phasegen`` deck at the
+       corners and crossings.
+   * - F4
+     - The two banks trimmed in opposite directions in the residue bench.
+     - major
+     - The old fixture read bank B's gain from a second residue taken with a decision of +/-1, so the reference
+       term was read as gain. With a decision of 0 on both residues the banks agree within 0.01 % at every code.
+       The new fit keeps the reference term apart.
+     - ``residue`` bench: gain of each bank from the same conversions.
+   * - F5
+     - The trim span was +/-0.42 % at tt in steps of 0.041 to 0.069 %, too narrow for Ca/Cb and Cs/Cf mismatch
+       with the process spread.
+     - major
+     - The trim unit went from 1.08 to 1.32 uA and the auxiliary base share from four units to two. Fifteen
+       steps of at most 0.08 % span at most 1.2 %, so +/-0.6 % would need exactly equal steps. The binary steering
+       has steps that grow by 1.2 to 1.3 times from code 0 to code 15, so both goals cannot hold at once. The
+       span was widened as far as the step allows at tt.
+     - ``residue`` bench: ``gain_error_code0_pct`` and ``gain_error_code15_pct`` at every corner, and its
+       mismatch samples. Listed as pending.
+   * - F6
+     - The StrongARM kicked its inputs by about 66 mV through the mux and dropped the signal common mode, so the
+       converter's thresholds sat at 213 to 270 mV against the ladder's 125 mV.
+     - major
+     - A continuous preamplifier with separate tails for the signal and reference pairs keeps the latch off the
+       mux and the ladder taps. The capacitor across the comparator inputs is gone.
+     - ``comparator`` bench in the macro fixture at every corner and on six mismatch samples, rows of the
+       project's own configuration. ``convert`` bench: thresholds as the converter brackets them.
+   * - F7
+     - The loop bench ran at the reset code only, while the code moves A1's gm and poles.
+     - major
+     - The loop bench reads the margins at codes 0 and 15 and at the trimmed code, and reports the worst.
+     - ``loop`` bench at every corner.
+   * - F8
+     - Converter runs stopped on 'timestep too small' at clock edges and were repeated at reltol 1e-4, and CI
+       took 47 minutes with the convert bench timing out.
+     - major
+     - A step ceiling of 2 ns on every transient. The product fixtures run several inputs and trim codes in one
+       transient, with TRIM stepped between conversions.
+     - The CPU table in the README, from the last whole run.

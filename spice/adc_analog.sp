@@ -20,12 +20,11 @@ xmdac   vdd vss vinp vinn vrefp vrefn vcm ib_a1 ib_a2 ib_cm trim0 trim1 trim2 tr
 + rst rst_b clk_a clk_b mux_vin mux_vin_b mux_vo mux_vo_b cmpp cmpn vop von mdac
 
 * decisions
-* The StrongARM kicks its inputs by about 65 mV differential, which the input
-* mux cannot return in time at ss_cold. 100 fF across the inputs holds the
-* difference to a few mV while the mux still tracks VO within the cycle.
-xcmp_hi vdd vss cmpp cmpn thp thn clkc dec_hi dec_hi_b comparator
-xcmp_lo vdd vss cmpp cmpn thn thp clkc dec_lo dec_lo_b comparator
-xckick  cmpp cmpn cap_cmim w=8.1u l=8.1u
+* The comparators take their tail bias from the gate of the IREF diode in the
+* bias cell.
+xcmp_hi vdd vss cmpp cmpn thp thn clkc iref dec_hi dec_hi_b comparator
+xcmp_lo vdd vss cmpp cmpn thn thp clkc iref dec_lo dec_lo_b comparator
+xw_iref iref vss cparasitic c=10f
 
 * estimated wires between blocks (about 0.2 fF/um)
 xw_top_a  top_a  vss cparasitic c=20f

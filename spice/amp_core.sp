@@ -76,21 +76,6 @@ XRDX   vxp    vxn      rst rst_b vcm vss  amp_core_tg4
 XRC1   cmc1   rst      vrep  vss  sg13_lv_nmos w=2u l=0.13u
 XRC2   cmc2   rst      vrep  vss  sg13_lv_nmos w=2u l=0.13u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-XWIP   inp    vss      cparasitic c=10f
-XWIN   inn    vss      cparasitic c=10f
-XWSP   sp2    vss      cparasitic c=5f
-XWSN   sn2    vss      cparasitic c=5f
-XWOP   vop    vss      cparasitic c=20f
-XWON   von    vss      cparasitic c=20f
-XWXP   vxp    vss      cparasitic c=15f
-XWXN   vxn    vss      cparasitic c=15f
-XWC1   cmc1   vss      cparasitic c=5f
-XWC2   cmc2   vss      cparasitic c=5f
-
 .ends amp_core
 
 * ------------------------------------------------------------------------------

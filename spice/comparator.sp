@@ -1,20 +1,54 @@
 * ------------------------------------------------------------------------------
-* comparator.sp    StrongARM comparator with NAND SR latch
+* comparator.sp    Preamplified StrongARM comparator with NAND SR latch
 * ------------------------------------------------------------------------------
 
-.subckt comparator vdd vss inp inn refp refn clk outp outn
+.subckt comparator vdd vss inp inn refp refn clk nbias outp outn
 
-* tail
-XMT   tail  clk   vss   vss  sg13_lv_nmos w=4u   l=0.13u ; switch, drops little so the pairs keep their overdrive
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+* The latch kicked its inputs by about 66 mV differential and dropped the
+* signal common mode by 70 mV, which moved the thresholds of the converter by
+* up to 145 mV. The continuous preamplifier keeps the latch off the mux and
+* the ladder taps.
+
+* tails, about 2 uA each
+* nbias is the gate of the bias cell's IREF diode. Each tail is that diode at a
+* quarter of its widths.
+XTAU  ta    nbias  tam   vss  sg13_lv_nmos w=4u   l=1u   ; wide upper device, as in the bias diode
+XTAL  tam   nbias  vss   vss  sg13_lv_nmos w=1u   l=2u   ; a quarter of the bias diode
+XTBU  tb    nbias  tbm   vss  sg13_lv_nmos w=4u   l=1u   ; as XTAU
+XTBL  tbm   nbias  vss   vss  sg13_lv_nmos w=1u   l=2u   ; as XTAL
 
 * input pairs
-* The left branch collects inp and refn, the right one inn and refp. At the
-* threshold both branches see the same pair of gate voltages, so the trip point
-* is set by the tap spacing and not by the pairs' nonlinearity.
-XM1   left  inp   tail  vss  sg13_lv_nmos w=2u   l=0.15u ; gm/ID near 10 at VCM, 1.2 ns for 2 mV at ss_cold
-XM2   right inn   tail  vss  sg13_lv_nmos w=2u   l=0.15u ; matched to XM1
-XM3   left  refn  tail  vss  sg13_lv_nmos w=2u   l=0.15u ; equal to the signal pair
-XM4   right refp  tail  vss  sg13_lv_nmos w=2u   l=0.15u ; equal to the signal pair
+* Each pair sets one signal input against the tap on its own side (inp with
+* refp, inn with refn), so both pairs sit near balance at the threshold and keep
+* their full gm. A pair of inp and inn would carry the whole 125 mV there and,
+* in weak inversion, lose 90 % of its gain. Both pairs have the same transfer
+* at the threshold, so tail mismatch and the common mode of the inputs do not
+* move it. The left load collects inp and refn, the right one refp and inn.
+XPA1  an    inp    ta    vss  sg13_lv_nmos w=4u   l=0.5u ; gm/ID near 25, 2 um2 for 3 mV sigma
+XPA2  ap    refp   ta    vss  sg13_lv_nmos w=4u   l=0.5u ; matched to XPA1
+XPB1  an    refn   tb    vss  sg13_lv_nmos w=4u   l=0.5u ; as XPA1
+XPB2  ap    inn    tb    vss  sg13_lv_nmos w=4u   l=0.5u ; matched to XPB1
+
+* loads
+* 120 kohm drops 0.25 V at 2 uA for a gain near 2.8, and the outputs sit high
+* enough to drive the latch pair hard at ss_cold.
+XRLN  vdd   an     vss   rppd w=0.5u l=240u b=0
+XRLP  vdd   ap     vss   rppd w=0.5u l=240u b=0
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+
+* tail
+XMT   tail  clk   vss   vss  sg13_lv_nmos w=4u   l=0.13u ; switch, drops little so the pair keeps its overdrive
+
+* input pair
+XM1   left  ap    tail  vss  sg13_lv_nmos w=2u   l=0.15u ; offset divided by the preamplifier gain
+XM2   right an    tail  vss  sg13_lv_nmos w=2u   l=0.15u ; matched to XM1
 
 * cross-coupled latch
 XM5   set_b   reset_b left  vss  sg13_lv_nmos w=1u   l=0.13u ; regeneration gm on small node cap

@@ -18,9 +18,9 @@ XR7   n6     n7     vss  rppd w=1u l=50u  b=0
 XR8   n7     vrefp  vss  rppd w=1u l=50u  b=0
 
 * tap decoupling
-* The two comparators pull about 3.5 fC of common-mode charge from each tap as
-* they evaluate. The reference pair then sits below the signal pair's common
-* mode and the threshold shrinks (to 115 mV with 150 fF), so each tap gets 1 pF.
+* The taps see only the gates of the preamplifiers' reference pairs. 1 pF on
+* each keeps the coupling from the latches and the DAC's reference steps to a
+* fraction of a millivolt.
 XCP   thp    vss    cap_cmim w=26u l=26u
 XCN   thn    vss    cap_cmim w=26u l=26u
 

@@ -43,14 +43,16 @@ XM8    outn  cmc   vss   vss sg13_lv_nmos w=22.5u l=2u ng=15
 
 * tail reference
 XMB    ibias ibias vss   vss sg13_lv_nmos w=5u     l=1u ng=1  ; same finger as A2
-XMTM   tailm ibias vss   vss sg13_lv_nmos w=64.75u l=1u ng=14 ; main share, 129.5 uA
-XMTA   taila ibias vss   vss sg13_lv_nmos w=2.16u  l=1u ng=4  ; auxiliary share, 4 units
+XMTM   tailm ibias vss   vss sg13_lv_nmos w=63.8u  l=1u ng=14 ; main share, 127.6 uA
+XMTA   taila ibias vss   vss sg13_lv_nmos w=1.32u  l=1u ng=2  ; auxiliary share, 2 units
 
-* trim units, binary fingers of 0.54 um (1.08 uA each)
-XMU0   u0    ibias vss   vss sg13_lv_nmos w=0.54u  l=1u ng=1
-XMU1   u1    ibias vss   vss sg13_lv_nmos w=1.08u  l=1u ng=2
-XMU2   u2    ibias vss   vss sg13_lv_nmos w=2.16u  l=1u ng=4
-XMU3   u3    ibias vss   vss sg13_lv_nmos w=4.32u  l=1u ng=8
+* trim units, binary fingers of 0.66 um (1.32 uA each)
+* The unit sets the span, about -0.5 to +0.4 % of residue gain at tt. Steps grow
+* toward code 15, where the auxiliary pair runs at its lowest density.
+XMU0   u0    ibias vss   vss sg13_lv_nmos w=0.66u  l=1u ng=1
+XMU1   u1    ibias vss   vss sg13_lv_nmos w=1.32u  l=1u ng=2
+XMU2   u2    ibias vss   vss sg13_lv_nmos w=2.64u  l=1u ng=4
+XMU3   u3    ibias vss   vss sg13_lv_nmos w=5.28u  l=1u ng=8
 
 * trim steering
 XI0    trim0 trimb0 vdd vss ota_inv

@@ -31,6 +31,20 @@ XW35   c3b     c5      w35     vdd vss  phasegen_nor2
 XW35B  w35     open35_b vdd vss phasegen_inv wn=0.5u wp=1u
 XW35C  open35_b open35 vdd vss  phasegen_inv wn=0.8u wp=1.6u
 
+* late step 5 for the closings
+* Every closing waits for the released reset. hold is high while rst is
+* asserted by this edge (not in idle cycles) and falls only after rst_b has
+* risen at the reset gates; one short delay stage adds margin. Closing at c5
+* itself raced the release, and the comparator-input and bank charge landed on
+* VO while the reset still conducted.
+XHR    rst_b   q5      hold     vdd vss  phasegen_nor2
+XDH    hold    hold_d  vdd vss  phasegen_dly ls=0.5u cw=1u
+XIC5   c5      c5b     vdd vss  phasegen_inv
+XC6    c5b     hold_d  c6       vdd vss  phasegen_nor2
+XW36   c3b     c6      w36      vdd vss  phasegen_nor2
+XW36B  w36     open36_b vdd vss phasegen_inv wn=0.5u wp=1u
+XW36C  open36_b open36 vdd vss  phasegen_inv wn=0.8u wp=1.6u
+
 * ------------------------------------------------------------------------------
 * Level latches
 * ------------------------------------------------------------------------------
@@ -61,8 +75,8 @@ XL6    lvb6    q6b     q6      open35 open35_b vdd vss  phasegen_latch
 * top plates, open from step 1
 * One complex gate per bank takes the squared clock directly, so the top plate
 * opens three stages after clk and ahead of clkc.
-XGTA   q0      q1      ckb     c5      top_a_g_b vdd vss  phasegen_oai22
-XGTB   trkb    ckb     c5      top_b_g_b vdd vss  phasegen_oai21
+XGTA   q0      q1      ckb     c6      top_a_g_b vdd vss  phasegen_oai22
+XGTB   trkb    ckb     c6      top_b_g_b vdd vss  phasegen_oai21
 
 * bank B tracking
 * Bank B also tracks VO, which sits on vcm, through the idle cycles. Left
@@ -71,14 +85,14 @@ XGTB   trkb    ckb     c5      top_b_g_b vdd vss  phasegen_oai21
 XGTK   q3      q5      trkb_n  vdd vss  phasegen_nor2
 XITK   trkb_n  trkb    vdd vss  phasegen_inv
 
-* bottom plates, amplify and mux, open from step 3
-XGBVA  q0b     open35  bvin_a_g  vdd vss  phasegen_nor2
-XGBOA  q1b     open35  bvo_a_g   vdd vss  phasegen_nor2
-XGAMA  q2b     open35  amp_a_g   vdd vss  phasegen_nor2
-XGBOB  trkb_n  open35  bvo_b_g   vdd vss  phasegen_nor2
-XGAMB  q4b     open35  amp_b_g   vdd vss  phasegen_nor2
-XGMVI  q6b     open35  mux_vin_g vdd vss  phasegen_nor2
-XGMVO  q6      open35  mux_vo_g  vdd vss  phasegen_nor2
+* bottom plates, amplify and mux, open from step 3, close after the reset
+XGBVA  q0b     open36  bvin_a_g  vdd vss  phasegen_nor2
+XGBOA  q1b     open36  bvo_a_g   vdd vss  phasegen_nor2
+XGAMA  q2b     open36  amp_a_g   vdd vss  phasegen_nor2
+XGBOB  trkb_n  open36  bvo_b_g   vdd vss  phasegen_nor2
+XGAMB  q4b     open36  amp_b_g   vdd vss  phasegen_nor2
+XGMVI  q6b     open36  mux_vin_g vdd vss  phasegen_nor2
+XGMVO  q6      open36  mux_vo_g  vdd vss  phasegen_nor2
 
 * reset, asserted from step 3 to step 5 and through idle cycles
 XGRST  open35_b q5b    rst_g     vdd vss  phasegen_nand2

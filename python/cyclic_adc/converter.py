@@ -6,9 +6,12 @@ d_cosim, and reads back its eight codes and its analog supply power."""
 import os
 import subprocess
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import spice
+from .residue import read_conversions, read_waves, waves_control
 from .transfer import dc_inputs
 
 PARENTS = ("spice/mdac.sp", "spice/adc_analog.sp")
@@ -50,17 +53,28 @@ def converter_job(name, folder, header, netlist, code, vin, ramp_s):
     body = spice.read(os.path.join(spice.ROOT, "benches", "converter.sp"))
     overrides = [f".param tramp={ramp_s:.4g} nconv={len(vin)} {trim_bits(code)}",
                  ".param " + " ".join(f"vin{index}={value:.6f}" for index, value in enumerate(vin))]
-    expect = ["power_analog_mw"] + [f"{name}_{index}" for index in range(1, len(vin) + 1)
-                                    for name in ("code", "valid_ns")]
+    expect = ["power_analog_mw", "tsamp0_ns"] + [f"{name}_{index}" for index in range(1, len(vin) + 1)
+                                                 for name in ("code", "valid_ns")]
     return dict(name=name, deck_text=body, folder=folder, header=header, netlist=netlist, includes=PARENTS,
-                overrides=overrides, expect=expect)
+                overrides=overrides, control=waves_control(name, WAVES), expect=expect)
 
 
-def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, runs=2):
+WAVES = {"vo": "v(xadc.vop) - v(xadc.von)", "vi": "v(vinp) - v(vinn)", "vr": "v(vrefp) - v(vrefn)",
+         "dhi": "v(dec_hi)", "dlo": "v(dec_lo)"}
+
+
+@dataclass
+class ConverterRun:
+    codes: np.ndarray
+    power_mw: float              # analog supply power over all conversions
+    reversals: int               # d_cosim time reversals
+    repeated: int                # runs repeated at the tighter reltol
+    conversions: list            # residues and decisions of every conversion, in input order
+
+
+def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, runs=2, supply=None):
     """The inputs shared out over `runs` converters, each from its own supply ramp,
-    simulated side by side; returns the codes in input order, the analog power
-    averaged over all conversions (mW), the count of d_cosim time reversals and
-    the count of runs repeated at a tighter reltol."""
+    simulated side by side; returns a ConverterRun in input order."""
     vin = dc_inputs() if vin is None else np.asarray(vin, dtype=float)
     if vin.ndim != 1 or not 1 <= vin.size <= 8 * runs:
         raise spice.BenchError("the converter fixture takes one to eight inputs a run")
@@ -83,16 +97,23 @@ def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, ru
             job = dict(jobs[index])
             job["name"] = job["name"] + "_tight"
             job["overrides"] = list(job["overrides"]) + [f".param reltol_tran={RELTOL_RETRY}"]
+            job["control"] = waves_control(job["name"], WAVES)
             retries.append(job)
-        for index, figures in zip(again, spice.run_all(retries)):
+        for index, figures, job in zip(again, spice.run_all(retries), retries):
             results[index] = figures
+            jobs[index] = job
     for job, figures, part in zip(jobs, results, shares):
         check_valid_times(job["name"], figures, part.size)
     codes = np.concatenate([[figures[f"code_{index}"] for index in range(1, part.size + 1)]
                             for figures, part in zip(results, shares)]).astype(int)
     power = sum(figures["power_analog_mw"] * part.size for figures, part in zip(results, shares)) / vin.size
     reversals = sum(figures["cosim_time_reversals"] for figures in results)
-    return codes, power, reversals, len(again)
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan")) if supply is None else supply
+    conversions = []
+    for job, figures, part in zip(jobs, results, shares):
+        time, columns = read_waves(folder, job["name"])
+        conversions += read_conversions(columns, time, figures["tsamp0_ns"] * 1e-9, part.size, supply)
+    return ConverterRun(codes, power, reversals, len(again), conversions)
 
 
 def logic_power_uw():

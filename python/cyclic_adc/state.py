@@ -4,25 +4,30 @@
 """Fixture of the loop and noise benches.
 
 Switched-capacitor nodes have no DC path, so an operating point of the static
-circuit would take them from leakage. The clocked transient of the residue
-deck gives their voltages in the amplify phase (390 ns, late in cycle 1) and
-in the reset and track phase (290 ns, cycle 0); the static decks hold them
-there through 1 GH inductors and must reproduce the transient within 20 mV.
+circuit would take them from leakage. The residue fixture converts VIN = 0 at
+each code and gives their voltages late in the amplify phase of cycle 1 and
+late in the reset and track phase of cycle 0; the static decks hold them there
+through 1 GH inductors and must reproduce the transient within 20 mV.
 """
 import os
 
 import numpy as np
 
 from . import spice
-from .netlist import rename_terminal
+from .netlist import NetlistError, detach_instance, rename_terminal, rename_where
+from .residue import fixture_job, sample
 
 OP_LIMIT_MV = 20.0
-TIMES_NS = {"amplify": 390, "reset": 290}
-NODES = {"vop": "v(vop)", "von": "v(von)", "vxp": "v(xm.vxp)", "vxn": "v(xm.vxn)",
-         "sump": "v(xm.sump)", "sumn": "v(xm.sumn)", "sp2": "v(xm.xcore.sp2)", "sn2": "v(xm.xcore.sn2)",
-         "cmc1": "v(xm.xcore.cmc1)", "cmc2": "v(xm.xcore.cmc2)"}
+OFFSETS_S = {"amplify": 89.5e-9, "reset": -10.5e-9}      # from the sampling edge of each conversion
+NODES = {"vop": "v(xadc.vop)", "von": "v(xadc.von)", "vxp": "v(xadc.xmdac.vxp)", "vxn": "v(xadc.xmdac.vxn)",
+         "sump": "v(xadc.xmdac.sump)", "sumn": "v(xadc.xmdac.sumn)", "sp2": "v(xadc.xmdac.xcore.sp2)",
+         "sn2": "v(xadc.xmdac.xcore.sn2)", "cmc1": "v(xadc.xmdac.xcore.cmc1)",
+         "cmc2": "v(xadc.xmdac.xcore.cmc2)"}
 HELD = ("sump", "sumn", "sp2", "sn2", "cmc1", "cmc2")
-CLOCKS = ("clk_a", "clk_b")                 # CMFB refresh clocks, taken as they are at each instant
+LATCHED = {"dhi": "v(dec_hi)", "dlo": "v(dec_lo)"}
+# phase levels of the static decks, taken as they are in the transient
+LEVELS = {name: f"v(xadc.{name})" for name in ("top_a", "bvin_a", "bvo_a", "amp_a", "top_b", "bvo_b", "amp_b",
+                                               "rst", "mux_vin", "clk_a", "clk_b")}
 
 # loop probes: (file, subckt, instance, terminal index, net it must be on, new net)
 PROBES = (
@@ -34,54 +39,76 @@ PROBES = (
     ("mdac", "mdac", "xcore", 7, "vxn", "vxn_drv"),
 )
 
+# the same probes in a flat amp_core (extracted layout): (models, terminal, net, condition)
+FLAT_PROBES = {
+    "xcbp": (("cap_cmim",), 1, "vxn", (0, "sp2")),
+    "xcbn": (("cap_cmim",), 1, "vxp", (0, "sn2")),
+    "xa1": (("sg13_lv_nmos", "sg13_lv_pmos"), 1, "cmc1", None),
+    "xa2": (("sg13_lv_nmos", "sg13_lv_pmos"), 1, "cmc2", None),
+}
 
-def steady_state(header, netlist, folder, code):
-    """Node voltages of the clocked transient in the amplify and reset phases."""
-    deck = spice.read(os.path.join(spice.ROOT, "benches", "mdac_residue.sp"))
-    control = []
-    probes = dict(NODES, **{name: f"v({name})" for name in CLOCKS})
-    for state, time_ns in TIMES_NS.items():
-        for name, vector in probes.items():
-            key = f"{state}_{name}"
-            control.append(f"meas tran {key} find {vector} at={time_ns}n")
-            control.append(f'echo "{key} = $&{key}"')
-    expect = [f"{state}_{name}" for state in TIMES_NS for name in probes]
-    saves = " ".join(dict.fromkeys(probes.values()))
-    figures = spice.run("steady", deck, folder, header, netlist,
-                        overrides=[f".param code={code} vin=0", f".save {saves}"], control=control, expect=expect)
+# nets that the phase generator drives in adc_analog, in its port order
+PHASES = ("top_a", "bvin_a", "bvin_a_b", "bvo_a", "bvo_a_b", "amp_a", "amp_a_b", "top_b", "bvo_b", "bvo_b_b",
+          "amp_b", "amp_b_b", "rst", "rst_b", "clk_a", "clk_b", "clkc", "mux_vin", "mux_vin_b", "mux_vo",
+          "mux_vo_b")
+
+
+def steady_state(header, netlist, folder, codes):
+    """Node voltages of the residue fixture at VIN = 0, in the amplify and reset
+    phases of one conversion at each code: {code: {state: {node: V}}}."""
+    codes = tuple(codes)
+    probes = dict(NODES, **LATCHED, **LEVELS)
+    job = fixture_job("steady", folder, header, netlist, codes, inputs=(0.0,))
+    job["overrides"] = job["overrides"] + [".save " + " ".join(dict.fromkeys(probes.values()))]
+    job["control"] = job["control"] + [f"let s_{name} = {vector}" for name, vector in probes.items()]
+    job["control"].append("wrdata steady_nodes.txt " + " ".join(f"s_{name}" for name in probes))
+    figures = spice.run_all([job])[0]
+    time, columns = read_columns(os.path.join(folder, "steady_nodes.txt"))
     supply = float(os.environ["SIGNOFF_VDD"])
+    tsamp0 = figures["tsamp0_ns"] * 1e-9
     states = {}
-    for state in TIMES_NS:
-        states[state] = {name: figures[f"{state}_{name}"] for name in NODES}
-        for name in CLOCKS:
-            level = figures[f"{state}_{name}"] / supply
-            if 0.1 < level < 0.9:
-                raise spice.BenchError(f"{name} is between levels at {TIMES_NS[state]} ns")
-            states[state][name] = int(level > 0.5)
+    for index, code in enumerate(codes):
+        states[code] = {}
+        for state, offset in OFFSETS_S.items():
+            at = tsamp0 + index * 1e-6 + offset
+            values = {name: float(sample(time, np.real(columns[f"s_{name}"]), [at])[0]) for name in probes}
+            values["phases"] = {}
+            for name in LEVELS:
+                level = values.pop(name) / supply
+                if 0.1 < level < 0.9:
+                    raise spice.BenchError(f"{name} is between levels at {at * 1e9:.1f} ns")
+                values["phases"][f"p_{name}"] = int(level > 0.5)
+            states[code][state] = values
     return states
 
 
 def probed_netlists(netlist, folder):
-    """Copies of the cells and of mdac with the loop wires split for the probes."""
+    """Copies of the cells and of mdac with the loop wires split for the probes,
+    and adc_static, which is adc_analog with its phases as ports."""
     texts = {"cells": spice.read(netlist), "mdac": spice.read(os.path.join(spice.ROOT, "spice", "mdac.sp"))}
     for where, subckt, instance, index, net, new_net in PROBES:
-        texts[where] = rename_terminal(texts[where], subckt, instance, index, new_net, expect=net)
-    cells = os.path.join(folder, "cells_probed.spice")
-    mdac = os.path.join(folder, "mdac_probed.sp")
-    for path, key in ((cells, "cells"), (mdac, "mdac")):
+        try:
+            texts[where] = rename_terminal(texts[where], subckt, instance, index, new_net, expect=net)
+        except NetlistError:
+            if instance not in FLAT_PROBES:
+                raise
+            models, terminal, flat_net, condition = FLAT_PROBES[instance]
+            texts[where] = rename_where(texts[where], subckt, models, terminal, flat_net, new_net, condition)
+    analog = spice.read(os.path.join(spice.ROOT, "spice", "adc_analog.sp"))
+    texts["static"] = detach_instance(analog, "adc_analog", "xphase", "adc_static", PHASES)
+    paths = {key: os.path.join(folder, name) for key, name in
+             (("cells", "cells_probed.spice"), ("mdac", "mdac_probed.sp"), ("static", "adc_static.sp"))}
+    for key, path in paths.items():
         with open(path, "w") as handle:
             handle.write(texts[key])
-    return (mdac,)
+    return (paths["mdac"], paths["static"])
 
 
-def hold_params(voltages, code, phases=None):
+def hold_params(voltages, code):
     """Parameter lines that hold the floating nodes and set the phase levels."""
-    lines = [f".param code={code} vin=0",
-             ".param " + " ".join(f"h_{name}={voltages[name]:.6f}" for name in HELD),
-             ".param " + " ".join(f"p_{name}={voltages[name]}" for name in CLOCKS)]
-    if phases:
-        lines.append(".param " + " ".join(f"{name}={value}" for name, value in phases.items()))
-    return lines
+    return [f".param code={code} vin=0",
+            ".param " + " ".join(f"h_{name}={voltages[name]:.6f}" for name in HELD + tuple(LATCHED)),
+            ".param " + " ".join(f"{name}={value}" for name, value in voltages["phases"].items())]
 
 
 def check_op(voltages, figures, prefix="op_"):

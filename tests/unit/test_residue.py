@@ -1,43 +1,185 @@
 # ------------------------------------------------------------------------------
-# test_residue.py    Residue gain of both banks from two MDAC runs
+# test_residue.py    Residue gain, thresholds and reset timing from waveforms
 # ------------------------------------------------------------------------------
+import numpy as np
 import pytest
 
-from cyclic_adc.residue import decision, draw_spread, residue_gain
+from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage, decision_of,
+                                draw_spread, fit_line, read_conversions, reset_lead, residue_gain, sample,
+                                thresholds)
 
 VREF = 0.5
 
 
-def run(vin, gain_a, gain_b, offset):
-    res1 = gain_a * (vin - offset)
-    res2 = gain_b * res1 - decision(res1) * VREF
-    return {"vin_s": vin, "res1": res1, "res2": res2, "vref_s": VREF}
+def convert(vin, gain_a=2.0, gain_b=2.0, constant_a=0.0, constant_b=0.0, high=0.125, low=-0.125):
+    """Residues and decisions of one conversion of a linear MDAC."""
+    residues, decisions = [vin], []
+    for k in range(8):
+        value = residues[-1]
+        level = 1 if value > high else (-1 if value < low else 0)
+        decisions.append(level)
+        if k < 7:
+            gain, constant = (gain_a, constant_a) if k % 2 == 0 else (gain_b, constant_b)
+            residues.append(gain * value - level * VREF + constant)
+    return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
 
 
-@pytest.mark.parametrize("gain_a, gain_b, offset", [(2.004, 1.996, 0.0), (1.99, 2.01, 1e-3), (2.0, 2.0, -2e-3)])
-def test_known_gains_and_offset(gain_a, gain_b, offset):
-    found = residue_gain(run(0.1, gain_a, gain_b, offset), run(-0.1, gain_a, gain_b, offset))
+def run(inputs=INPUTS, **kwargs):
+    return [convert(vin, **kwargs) for vin in inputs]
+
+
+# ------------------------------------------------------------------------------
+# Gain fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gain_a, gain_b", [(2.004, 1.996), (1.99, 2.01), (2.0, 2.0)])
+def test_known_gains_of_both_banks(gain_a, gain_b):
+    found = residue_gain(run(gain_a=gain_a, gain_b=gain_b, constant_a=1e-3, constant_b=-2e-3))
     assert found.gain_a == pytest.approx(gain_a, abs=1e-9)
     assert found.gain_b == pytest.approx(gain_b, abs=1e-9)
-    assert found.offset_v == pytest.approx(offset, abs=1e-9)
+    assert found.offset_a_v == pytest.approx(-1e-3 / gain_a, abs=1e-9)
+    assert found.offset_b_v == pytest.approx(2e-3 / gain_b, abs=1e-9)
+    assert found.residual_v < 1e-9
 
 
-def test_worse_bank_and_sign():
-    found = residue_gain(run(0.1, 2.002, 1.994, 0.0), run(-0.1, 2.002, 1.994, 0.0))
+def test_first_residue_gives_input_offset():
+    found = residue_gain(run(gain_a=2.002, constant_a=-1e-3))
+    assert found.offset_v == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_worse_bank_and_sign_in_both_orders():
+    found = residue_gain(run(gain_a=2.002, gain_b=1.994))
     assert found.error_pct() == pytest.approx(-0.3, abs=1e-6)
-    found = residue_gain(run(0.1, 1.994, 2.002, 0.0), run(-0.1, 1.994, 2.002, 0.0))
+    found = residue_gain(run(gain_a=1.994, gain_b=2.002))
     assert found.error_pct() == pytest.approx(-0.3, abs=1e-6)
-    swapped = residue_gain(run(-0.1, 2.004, 2.0, 0.0), run(0.1, 2.004, 2.0, 0.0))
-    assert swapped.gain_a == pytest.approx(2.004, abs=1e-9)
+    found = residue_gain(run(gain_a=2.008, gain_b=1.998))
+    assert found.error_pct() == pytest.approx(+0.4, abs=1e-6)
 
 
-def test_bad_runs_fail():
-    with pytest.raises(ValueError):
-        residue_gain({"vin_s": 0.1, "res1": 0.2}, run(-0.1, 2.0, 2.0, 0.0))
-    with pytest.raises(ValueError):
-        residue_gain(run(0.1, 2.0, 2.0, 0.0), run(0.1, 2.0, 2.0, 0.0))
-    with pytest.raises(ValueError):
-        residue_gain(run(0.2, 2.0, 2.0, 0.0), run(-0.1, 2.0, 2.0, 0.0))
+def test_banks_take_alternate_cycles():
+    conversions = run(gain_a=2.01, gain_b=1.99)
+    x_a, _, _ = bank_pairs(conversions, "a")
+    x_b, _, _ = bank_pairs(conversions, "b")
+    assert np.allclose(x_a, [conversions[0].residues[k] for k in (2, 4, 6)] +
+                       [conversions[1].residues[k] for k in (2, 4, 6)])
+    assert np.allclose(x_b, [conversions[0].residues[k] for k in (1, 3, 5)] +
+                       [conversions[1].residues[k] for k in (1, 3, 5)])
+
+
+def test_decisions_the_comparators_made_are_used():
+    # thresholds 20 mV off nominal move decisions but not the fitted gains
+    found = residue_gain(run(gain_a=2.003, gain_b=1.997, high=0.145, low=-0.105))
+    assert found.gain_a == pytest.approx(2.003, abs=1e-9)
+    assert found.gain_b == pytest.approx(1.997, abs=1e-9)
+
+
+def test_coverage_of_range_and_thresholds():
+    with pytest.raises(ResidueError):
+        residue_gain(run(inputs=(0.05, 0.06)))
+    x, _, decided = bank_pairs(run(), "a")
+    check_coverage(x, decided)
+    with pytest.raises(ResidueError):
+        check_coverage(x[x > -0.3], decided[x > -0.3])
+    with pytest.raises(ResidueError):
+        check_coverage(x[decided != 0], decided[decided != 0])
+
+
+def test_garbled_or_missing_residues_fail():
+    conversions = run()
+    conversions[1].residues[3] = np.nan
+    with pytest.raises(ResidueError):
+        residue_gain(conversions)
+    with pytest.raises(ResidueError):
+        residue_gain([])
+    with pytest.raises(ResidueError):
+        fit_line([0.1, 0.2, 0.3], [0.2, 0.4, 0.6])
+    with pytest.raises(ResidueError):
+        fit_line([0.1, 0.11, 0.12, 0.13], [0.2, 0.22, 0.24, 0.26])
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def test_sample_and_bounds():
+    time = np.array([0.0, 1.0, 2.0])
+    assert sample(time, [0.0, 2.0, 6.0], [0.5, 1.5]) == pytest.approx([1.0, 4.0])
+    with pytest.raises(ResidueError):
+        sample(time, [0.0, 2.0, 6.0], [2.5])
+    with pytest.raises(ResidueError):
+        sample(time, [0.0, np.nan, 6.0], [0.5])
+    with pytest.raises(ResidueError):
+        sample(time, [0.0, 2.0], [0.5])
+
+
+def test_decision_levels():
+    assert list(decision_of([1.2, 0.0, 0.0, 1.2], [1.2, 1.2, 0.0, 0.0], 1.2)) == [1, 0, -1, 1]
+
+
+def staircase(values, start, step, edges):
+    """Piecewise-constant waveform holding values[i] from start + i step, with edges of the given width."""
+    time, wave = [0.0], [values[0]]
+    for index, value in enumerate(values):
+        at = start + index * step
+        time += [at, at + edges]
+        wave += [wave[-1], value]
+    time.append(start + len(values) * step)
+    wave.append(values[-1])
+    return np.array(time), np.array(wave)
+
+
+def test_read_conversions_from_waveforms():
+    conversion = convert(0.3, gain_a=2.01, gain_b=1.99)
+    tsamp0 = 1.0e-6
+    # residue k is held through cycle k+1, up to the edge that samples it
+    vo_time, vo = staircase(list(conversion.residues[1:]) + [0.0], tsamp0 + 5e-9, 100e-9, 1e-9)
+    vo = np.interp(np.linspace(0, 2e-6, 200001), vo_time, vo)
+    time = np.linspace(0, 2e-6, 200001)
+    # decisions appear 2 ns after each edge
+    hi_time, hi = staircase([1.2 * (level == 1) for level in conversion.decisions] + [0.0], tsamp0 + 2e-9, 100e-9,
+                            0.1e-9)
+    lo_time, lo = staircase([1.2 * (level >= 0) for level in conversion.decisions] + [1.2], tsamp0 + 2e-9,
+                            100e-9, 0.1e-9)
+    columns = {"vo": vo, "vi": np.full(time.size, 0.3), "vr": np.full(time.size, VREF),
+               "dhi": np.interp(time, hi_time, hi), "dlo": np.interp(time, lo_time, lo)}
+    conversions = read_conversions(columns, time, tsamp0 + 0.5e-9, 1, 1.2)
+    assert np.allclose(conversions[0].residues, conversion.residues, atol=1e-9)
+    assert list(conversions[0].decisions) == list(conversion.decisions)
+    with pytest.raises(ResidueError):
+        read_conversions({"vo": vo}, time, tsamp0, 1, 1.2)
+    with pytest.raises(ResidueError):
+        read_conversions(columns, time, tsamp0, 3, 1.2)
+
+
+def test_thresholds_bracket_each_comparator():
+    conversions = run(inputs=(-0.46, 0.485, 0.2, -0.1), high=0.13, low=-0.11)
+    brackets = thresholds(conversions)
+    assert brackets["hi"][0] < 0.13 < brackets["hi"][1]
+    assert brackets["lo"][0] < -0.11 < brackets["lo"][1]
+    assert brackets["hi"][1] - brackets["hi"][0] < 0.1
+    assert brackets["lo"][0] < brackets["hi"][0]
+    with pytest.raises(ResidueError):
+        thresholds(run(inputs=(0.0,)))
+
+
+def test_reset_lead_least_over_edges_in_both_orders():
+    time = np.linspace(0, 200e-9, 200001)
+
+    def pulse(rise, fall):
+        return np.where((time >= rise) & (time < fall), 1.2, 0.0)
+
+    rst = pulse(1e-9, 4e-9) + pulse(101e-9, 4.3e-9 + 100e-9)
+    early = pulse(4.5e-9, 50e-9) + pulse(104.1e-9, 150e-9)
+    late = pulse(5e-9, 50e-9) + pulse(105e-9, 150e-9)
+    lead = reset_lead(time, rst, [late, early], [0.0, 100e-9], 1.2)
+    assert lead == pytest.approx(-0.2e-9, abs=2e-12)
+    lead = reset_lead(time, rst, [early, late], [100e-9, 0.0], 1.2)
+    assert lead == pytest.approx(-0.2e-9, abs=2e-12)
+    assert reset_lead(time, rst, [late], [0.0], 1.2) == pytest.approx(1e-9, abs=2e-12)
+    with pytest.raises(ResidueError):
+        reset_lead(time, np.zeros(time.size), [late], [0.0], 1.2)
+    with pytest.raises(ResidueError):
+        reset_lead(time, rst, [np.zeros(time.size)], [0.0], 1.2)
 
 
 def test_draw_spread():

@@ -1,0 +1,588 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# amp_core.py    Layout of the amplifier core in gdstk
+# ------------------------------------------------------------------------------
+import sys
+
+import gdstk
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+# Every size of spice/amp_core.sp, spice/ota.sp and spice/cmfb.sp, flattened.
+# kind, total w (um), l (um), fingers, drain, gate, source, bulk. Nets of the
+# children carry their instance as a prefix (a1_d1 is d1 of XA1).
+
+MOS = {
+    # A1, tail and trim
+    "a1_mb":   ("n",  5.0,   1.0,  1, "ibias_a1", "ibias_a1", "vss", "vss"),
+    "a1_mtm":  ("n", 63.8,   1.0, 14, "a1_tailm", "ibias_a1", "vss", "vss"),
+    "a1_mta":  ("n",  1.32,  1.0,  2, "a1_taila", "ibias_a1", "vss", "vss"),
+    "a1_mu0":  ("n",  0.66,  1.0,  1, "a1_u0",    "ibias_a1", "vss", "vss"),
+    "a1_mu1":  ("n",  1.32,  1.0,  2, "a1_u1",    "ibias_a1", "vss", "vss"),
+    "a1_mu2":  ("n",  2.64,  1.0,  4, "a1_u2",    "ibias_a1", "vss", "vss"),
+    "a1_mu3":  ("n",  5.28,  1.0,  8, "a1_u3",    "ibias_a1", "vss", "vss"),
+    "a1_s0m":  ("n",  1.0,   0.13, 1, "a1_u0", "trim0",     "a1_tailm", "vss"),
+    "a1_s0a":  ("n",  1.0,   0.13, 1, "a1_u0", "a1_trimb0", "a1_taila", "vss"),
+    "a1_s1m":  ("n",  1.0,   0.13, 1, "a1_u1", "trim1",     "a1_tailm", "vss"),
+    "a1_s1a":  ("n",  1.0,   0.13, 1, "a1_u1", "a1_trimb1", "a1_taila", "vss"),
+    "a1_s2m":  ("n",  1.0,   0.13, 1, "a1_u2", "trim2",     "a1_tailm", "vss"),
+    "a1_s2a":  ("n",  1.0,   0.13, 1, "a1_u2", "a1_trimb2", "a1_taila", "vss"),
+    "a1_s3m":  ("n",  1.0,   0.13, 1, "a1_u3", "trim3",     "a1_tailm", "vss"),
+    "a1_s3a":  ("n",  1.0,   0.13, 1, "a1_u3", "a1_trimb3", "a1_taila", "vss"),
+    "a1_i0n":  ("n",  0.3,   0.13, 1, "a1_trimb0", "trim0", "vss", "vss"),
+    "a1_i1n":  ("n",  0.3,   0.13, 1, "a1_trimb1", "trim1", "vss", "vss"),
+    "a1_i2n":  ("n",  0.3,   0.13, 1, "a1_trimb2", "trim2", "vss", "vss"),
+    "a1_i3n":  ("n",  0.3,   0.13, 1, "a1_trimb3", "trim3", "vss", "vss"),
+    "a1_i0p":  ("p",  0.6,   0.13, 1, "a1_trimb0", "trim0", "vdd", "vdd"),
+    "a1_i1p":  ("p",  0.6,   0.13, 1, "a1_trimb1", "trim1", "vdd", "vdd"),
+    "a1_i2p":  ("p",  0.6,   0.13, 1, "a1_trimb2", "trim2", "vdd", "vdd"),
+    "a1_i3p":  ("p",  0.6,   0.13, 1, "a1_trimb3", "trim3", "vdd", "vdd"),
+    # A1, signal path
+    "a1_m1":   ("n", 24.1,   0.5,  4, "a1_d1", "inp", "a1_tailm", "vss"),
+    "a1_m2":   ("n", 24.1,   0.5,  4, "a1_d2", "inn", "a1_tailm", "vss"),
+    "a1_ma1":  ("n",  1.9,   0.5,  1, "a1_d2", "inp", "a1_taila", "vss"),
+    "a1_ma2":  ("n",  1.9,   0.5,  1, "a1_d1", "inn", "a1_taila", "vss"),
+    "a1_m3":   ("p", 28.0,   0.5,  4, "a1_d1", "a1_d1", "vdd", "vdd"),
+    "a1_m4":   ("p", 28.0,   0.5,  4, "a1_d2", "a1_d2", "vdd", "vdd"),
+    "a1_m5":   ("p", 14.0,   0.5,  2, "von",   "a1_d1", "vdd", "vdd"),
+    "a1_m6":   ("p", 14.0,   0.5,  2, "vop",   "a1_d2", "vdd", "vdd"),
+    "a1_m9":   ("p",  2.7,   0.5,  1, "a1_e1", "a1_d1", "vdd", "vdd"),
+    "a1_m10":  ("p",  2.7,   0.5,  1, "a1_e2", "a1_d2", "vdd", "vdd"),
+    "a1_m11":  ("n",  2.2,   2.0,  2, "a1_e1", "a1_e1", "vss", "vss"),
+    "a1_m12":  ("n",  2.2,   2.0,  2, "a1_e2", "a1_e2", "vss", "vss"),
+    "a1_m13":  ("n",  2.2,   2.0,  2, "vop",   "a1_e1", "vss", "vss"),
+    "a1_m14":  ("n",  2.2,   2.0,  2, "von",   "a1_e2", "vss", "vss"),
+    "a1_m7":   ("n",  8.5,   2.0,  5, "vop",   "cmc1",  "vss", "vss"),
+    "a1_m8":   ("n",  8.5,   2.0,  5, "von",   "cmc1",  "vss", "vss"),
+    # A2
+    "a2_mb":   ("n",  5.0,   1.0,  1, "ibias_a2", "ibias_a2", "vss", "vss"),
+    "a2_mt":   ("n", 150.0,  1.0, 30, "a2_tail", "ibias_a2", "vss", "vss"),
+    "a2_m1":   ("n", 52.0,   0.5,  8, "a2_d1", "sp2", "a2_tail", "vss"),
+    "a2_m2":   ("n", 52.0,   0.5,  8, "a2_d2", "sn2", "a2_tail", "vss"),
+    "a2_m3":   ("p", 56.0,   0.5,  8, "a2_d1", "a2_d1", "vdd", "vdd"),
+    "a2_m4":   ("p", 56.0,   0.5,  8, "a2_d2", "a2_d2", "vdd", "vdd"),
+    "a2_m5":   ("p", 28.0,   0.5,  4, "vxp",   "a2_d1", "vdd", "vdd"),
+    "a2_m6":   ("p", 28.0,   0.5,  4, "vxn",   "a2_d2", "vdd", "vdd"),
+    "a2_m7":   ("n", 22.5,   2.0, 15, "vxn",   "cmc2",  "vss", "vss"),
+    "a2_m8":   ("n", 22.5,   2.0, 15, "vxp",   "cmc2",  "vss", "vss"),
+    # CM replica, vbias load, CM control resets
+    "rt":      ("n",  5.0,   1.0,  1, "rt",   "ibias_a2", "vss", "vss"),
+    "ri":      ("n",  3.47,  0.5,  1, "rd",   "vcm",  "rt",   "vss"),
+    "rl":      ("p",  3.73,  0.5,  1, "rd",   "rd",   "vdd",  "vdd"),
+    "ro":      ("p",  1.69,  0.5,  1, "vrep", "rd",   "vdd",  "vdd"),
+    "rs":      ("n",  1.5,   2.0,  1, "vrep", "vrep", "vss",  "vss"),
+    "mbv":     ("n",  3.6,   2.0,  1, "vbias", "vbias", "vss", "vss"),
+    "rc1":     ("n",  2.0,   0.13, 1, "cmc1", "rst",  "vrep", "vss"),
+    "rc2":     ("n",  2.0,   0.13, 1, "cmc2", "rst",  "vrep", "vss"),
+}
+
+# reset transmission gates: name, a, b, size (tg1 or tg4)
+RESETS = [
+    ("rip", "inp", "vcm", 1), ("rin", "inn", "vcm", 1), ("rsp", "sp2", "vcm", 1), ("rsn", "sn2", "vcm", 1),
+    ("rop", "vop", "vcm", 4), ("ron", "von", "vcm", 4), ("rxp", "vxp", "vcm", 4), ("rxn", "vxn", "vcm", 4),
+    ("rdi", "inp", "inn", 1), ("rds", "sp2", "sn2", 4), ("rdo", "vop", "von", 4), ("rdx", "vxp", "vxn", 4),
+]
+TG_SIZES = {1: ((1.0, 1), (2.0, 1)),       # NMOS (w, fingers), PMOS (w, fingers), l = 0.13 um
+            4: ((4.0, 1), (16.0, 4))}
+for name, a, b, size in RESETS:
+    (wn, fn), (wp, fp) = TG_SIZES[size]
+    MOS[name + "_n"] = ("n", wn, 0.13, fn, a, "rst", b, "vss")
+    MOS[name + "_p"] = ("p", wp, 0.13, fp, a, "rst_b", b, "vcm")
+
+# CMFB, one per amplifier: outputs, control node
+CMFB = {"c1": ("vop", "von", "cmc1"), "c2": ("vxp", "vxn", "cmc2")}
+CMFB_TG = [  # name, a, b, clock
+    ("t1a", "r1p", "vcm", "a"), ("t1b", "r1n", "vcm", "a"), ("t1c", "r1c", "vrep", "a"),
+    ("t1d", "r1p", "outp", "b"), ("t1e", "r1n", "outn", "b"), ("t1f", "r1c", "cmc", "b"),
+    ("t2a", "r2p", "vcm", "b"), ("t2b", "r2n", "vcm", "b"), ("t2c", "r2c", "vrep", "b"),
+    ("t2d", "r2p", "outp", "a"), ("t2e", "r2n", "outn", "a"), ("t2f", "r2c", "cmc", "a"),
+]
+for unit, (outp, outn, cmc) in CMFB.items():
+    rename = {"outp": outp, "outn": outn, "cmc": cmc, "vcm": "vcm", "vrep": "vrep"}
+    for phase in "ab":
+        MOS[f"{unit}_i{phase}n"] = ("n", 0.3, 0.13, 1, f"{unit}_clk_{phase}_b", f"clk_{phase}", "vss", "vss")
+        MOS[f"{unit}_i{phase}p"] = ("p", 0.6, 0.13, 1, f"{unit}_clk_{phase}_b", f"clk_{phase}", "vdd", "vdd")
+    for name, a, b, phase in CMFB_TG:
+        a_net = rename.get(a, f"{unit}_{a}")
+        b_net = rename.get(b, f"{unit}_{b}")
+        MOS[f"{unit}_{name}n"] = ("n", 0.3, 0.13, 1, a_net, f"clk_{phase}", b_net, "vss")
+        MOS[f"{unit}_{name}p"] = ("p", 0.6, 0.13, 1, a_net, f"{unit}_clk_{phase}_b", b_net, "vdd")
+
+# cap_cmim: top plate, bottom plate, w = l (um)
+CAPS = {
+    "cap": ("sp2", "vop", 14.1), "can": ("sn2", "von", 14.1),
+    "cbp": ("sp2", "vxn", 14.1), "cbn": ("sn2", "vxp", 14.1),
+    "cr":  ("vrep", "vss", 18.0),
+}
+for unit, (outp, outn, cmc) in CMFB.items():
+    CAPS[f"{unit}_csp"] = (cmc, outp, 7.2)
+    CAPS[f"{unit}_csn"] = (cmc, outn, 7.2)
+    for pair in "12":
+        for side in "pn":
+            CAPS[f"{unit}_c{pair}{side}"] = (f"{unit}_r{pair}c", f"{unit}_r{pair}{side}", 3.6)
+
+PORTS = ["vdd", "vss", "inp", "inn", "vop", "von", "vxp", "vxn", "vcm", "ibias_a1", "ibias_a2", "vbias",
+         "trim0", "trim1", "trim2", "trim3", "rst", "rst_b", "clk_a", "clk_b"]
+PROBED = ["sp2", "sn2", "cmc1", "cmc2", "vrep"]
+
+# ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+# Finger order of the common-centroid rows, one letter a finger. Each row ends
+# in a dummy finger (x) tied to its outer strip.
+
+MATCHED = {
+    "a2_pair":   (("a2_m1", "a2_m2"), "x" + "AABBBBAA" * 2 + "x"),
+    "a1_pair":   (("a1_m1", "a1_m2"), "x" + "AABBBBAA" + "x"),
+    "a2_mirror": (("a2_m3", "a2_m4", "a2_m5", "a2_m6"), "x" + "AABBCCDDAABBBBAADDCCBBAA" + "x"),
+    "a1_mirror": (("a1_m3", "a1_m4", "a1_m5", "a1_m6"), "x" + "AABBCCDDBBAA" + "x"),
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Blocks sit in two lines on either side of one routing channel, each block in
+# its own guard ring. Names are MOS entries or matched groups.
+
+ABOVE = [
+    ("cap", ["cap", "cbn", "cbp", "can"]),
+    ("p", "vcm", [name + "_p" for name, *_ in RESETS]),
+    ("p", "vdd", ["a2_mirror"]),
+    ("p", "vdd", ["a1_mirror", "a1_m9", "a1_m10", "rl", "ro"]),
+    ("cap", ["cr"]),
+    ("cap", ["c1_csp", "c1_csn", "c1_c1p", "c1_c2p", "c1_c2n", "c1_c1n"]),
+    ("p", "vdd", [f"c1_i{p}p" for p in "ab"] + [f"c1_{name}p" for name, *_ in CMFB_TG]),
+    ("cap", ["c2_csp", "c2_csn", "c2_c1p", "c2_c2p", "c2_c2n", "c2_c1n"]),
+    ("p", "vdd", [f"c2_i{p}p" for p in "ab"] + [f"c2_{name}p" for name, *_ in CMFB_TG]),
+    ("p", "vdd", [f"a1_i{bit}p" for bit in range(4)]),
+]
+BELOW = [
+    ("n", "vss", ["a2_pair"]),
+    ("n", "vss", ["a1_pair", "a1_ma1", "a1_ma2"]),
+    ("n", "vss", [name + "_n" for name, *_ in RESETS]),
+    ("n", "vss", ["a2_mb", "a2_mt", "rt"]),
+    ("n", "vss", ["a2_m7", "a2_m8"]),
+    ("n", "vss", ["a1_m11", "a1_m12", "a1_m13", "a1_m14", "a1_m7", "a1_m8"]),
+    ("n", "vss", ["a1_mb", "a1_mtm", "a1_mta", "a1_mu0", "a1_mu1", "a1_mu2", "a1_mu3"]
+     + [f"a1_s{bit}{side}" for bit in range(4) for side in "ma"] + [f"a1_i{bit}n" for bit in range(4)]),
+    ("n", "vss", ["ri", "rs", "mbv", "rc1", "rc2"]),
+    ("n", "vss", [f"c1_i{p}n" for p in "ab"] + [f"c1_{name}n" for name, *_ in CMFB_TG]),
+    ("n", "vss", [f"c2_i{p}n" for p in "ab"] + [f"c2_{name}n" for name, *_ in CMFB_TG]),
+]
+
+# Summing nodes set the feedback factors, so their blocks sit together at the
+# left end and their trunks keep clear of the others. Output trunks get some
+# room too, because their wiring load sets the loop's crossover.
+SUMMING = ("inp", "inn", "sp2", "sn2")
+OUTPUTS = ("vop", "von", "vxp", "vxn")
+
+# ------------------------------------------------------------------------------
+# Layers and rules (um)
+# ------------------------------------------------------------------------------
+
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+VIA4, METAL5, TOPVIA1, TOPMETAL1, MIM, VMIM = (66, 0), (67, 0), (125, 0), (126, 0), (36, 0), (129, 0)
+METAL4_TEXT, METAL4_PIN = (50, 25), (50, 2)
+
+GRID = 0.005
+CONT_SIZE, CONT_PITCH = 0.16, 0.36
+STRIP_END, STRIP_MID = 0.34, 0.38        # Activ beside a gate: end strip, shared strip
+GATE_EXT = 0.18
+STRIP_W = 0.21                           # M1 on S/D, wide enough for Via1
+VIA = 0.19
+TRACK0, TRACK_PITCH = 0.15, 0.42         # M2 tracks over the fingers
+BAR_LOW, BAR_HIGH = 0.40, 0.70           # gate bars, from the Activ edge
+RING_CLEAR, RING_W = 0.45, 0.34
+ROW_GAP = 0.45
+BLOCK_GAP = 1.2
+X_PITCH = 0.42                           # vertical wires
+Y_PITCH = 0.44                           # channel trunks
+SUMMING_GAP = 1.2                        # extra space around a summing-node trunk
+OUTPUT_GAP = 0.8                         # and around an output trunk
+LANDING_MARGIN = 0.15                    # via landing from the end of a bar
+
+cell = gdstk.Cell("amp_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    # centre first, so that both edges land on the grid and the size holds
+    x, y = snap(x), snap(y)
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contacts_along(x0, x1, y, pitch=CONT_PITCH):
+    """Contacts centred on y, evenly spread from x0 to x1 (the span holds their edges)."""
+    count = max(1, int((x1 - x0 - CONT_SIZE) / pitch + 1e-6) + 1)
+    step = (x1 - x0 - CONT_SIZE) / (count - 1) if count > 1 else 0
+    for index in range(count):
+        x = x0 + CONT_SIZE / 2 + index * step if count > 1 else (x0 + x1) / 2
+        square(CONT, x, y, CONT_SIZE)
+
+
+def contacts_up(x, y0, y1):
+    count = max(1, int((y1 - y0 - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+    step = (y1 - y0 - CONT_SIZE) / (count - 1) if count > 1 else 0
+    for index in range(count):
+        y = y0 + CONT_SIZE / 2 + index * step if count > 1 else (y0 + y1) / 2
+        square(CONT, x, y, CONT_SIZE)
+
+
+class Terminal:
+    """A piece of one net that a vertical wire can land on: an M2 track or an M1 bar."""
+
+    def __init__(self, net, layer, y, x0, x1):
+        self.net, self.layer, self.y, self.x0, self.x1 = net, layer, y, x0, x1
+        self.x = None
+        self.avoid = None
+
+    def span(self):
+        return self.x0 + LANDING_MARGIN, self.x1 - LANDING_MARGIN
+
+
+# ------------------------------------------------------------------------------
+# Finger rows
+# ------------------------------------------------------------------------------
+
+class FingerRow:
+    """One Activ strip of fingers: gate nets per finger, S/D nets per strip."""
+
+    def __init__(self, name, kind, wf, length, gates, strips, dummies=()):
+        self.name, self.kind, self.wf, self.length = name, kind, wf, length
+        self.gates, self.strips, self.dummies = gates, strips, set(dummies)
+        self.width_activ = 2 * STRIP_END + len(gates) * length + (len(gates) - 1) * STRIP_MID
+        gate_nets = list(dict.fromkeys(net for index, net in enumerate(gates) if index not in self.dummies))
+        self.top_net = gate_nets[0]
+        self.bottom_net = gate_nets[1] if len(gate_nets) > 1 else None
+        nets = list(dict.fromkeys(strips))
+        self.track_nets = nets
+        self.sbar_net = None
+        fits = int((max(wf, 0.45) - 2 * 0.145) / TRACK_PITCH + 1e-6) + 1
+        if len(nets) > fits:
+            if self.bottom_net is not None or len(nets) - 1 > fits:
+                raise ValueError(f"{name}: {len(nets)} strip nets do not fit fingers {wf} um wide")
+            self.sbar_net = nets[0]
+            self.track_nets = nets[1:]
+        terminals = 1 + (self.bottom_net is not None) + (self.sbar_net is not None) + len(self.track_nets)
+        self.width = max(self.width_activ, terminals * X_PITCH + 2 * LANDING_MARGIN)
+        self.low = -BAR_HIGH if (self.bottom_net or self.sbar_net) else -GATE_EXT
+        self.high = wf + BAR_HIGH
+
+    def gate_x(self, index):
+        return STRIP_END + index * (self.length + STRIP_MID)
+
+    def strip_x(self, index):
+        if index == 0:
+            return 0.15
+        return self.gate_x(index - 1) + self.length + STRIP_MID / 2 if index < len(self.gates) else \
+            self.width_activ - 0.15
+
+    def draw(self, x0, y0):
+        """Draws the row with its Activ corner at (x0 + offset, y0); returns its terminals."""
+        wf, length = self.wf, self.length
+        ox = x0 + (self.width - self.width_activ) / 2
+        rect(ACTIV, ox, y0, ox + self.width_activ, y0 + wf)
+        strip_top = max(wf, 0.45)
+        bar_mid = (BAR_LOW + BAR_HIGH) / 2
+
+        # gates
+        top, bottom = [], []
+        for index, net in enumerate(self.gates):
+            gx = ox + self.gate_x(index)
+            if index in self.dummies:
+                rect(GATPOLY, gx, y0 - GATE_EXT, gx + length, y0 + wf + BAR_HIGH)
+                square(CONT, gx + length / 2, y0 + wf + bar_mid, CONT_SIZE)
+                side = 0 if index == 0 else len(self.strips) - 1
+                sx = ox + self.strip_x(side)
+                rect(METAL1, sx - STRIP_W / 2, y0, sx + STRIP_W / 2, y0 + wf + bar_mid + 0.12)
+                rect(METAL1, min(sx - STRIP_W / 2, gx + length / 2 - 0.13), y0 + wf + bar_mid - 0.12,
+                     max(sx + STRIP_W / 2, gx + length / 2 + 0.13), y0 + wf + bar_mid + 0.12)
+            elif net == self.top_net:
+                rect(GATPOLY, gx, y0 - GATE_EXT, gx + length, y0 + wf + BAR_HIGH)
+                top.append(gx)
+            else:
+                rect(GATPOLY, gx, y0 - BAR_HIGH, gx + length, y0 + wf + GATE_EXT)
+                bottom.append(gx)
+        terminals = []
+        for xs, yb, net in ((top, y0 + wf + bar_mid, self.top_net), (bottom, y0 - bar_mid, self.bottom_net)):
+            if not xs:
+                continue
+            bx0, bx1 = min(xs), max(xs) + length
+            if bx1 - bx0 < 0.30:
+                grow = (0.30 - (bx1 - bx0)) / 2
+                bx0, bx1 = bx0 - grow, bx1 + grow
+            rect(GATPOLY, bx0, yb - 0.15, bx1, yb + 0.15)
+            contacts_along(bx0 + 0.07, bx1 - 0.07, yb)
+            # The M1 bar spans the row, so that a pad fits on a short gate. Beside
+            # dummies it stops at the poly, clear of their ties.
+            mx0, mx1 = (bx0, bx1) if self.dummies else (min(bx0, x0), max(bx1, x0 + self.width))
+            rect(METAL1, mx0, yb - 0.12, mx1, yb + 0.12)
+            terminals.append(Terminal(net, METAL1, yb, mx0, mx1))
+
+        # strips
+        tracks = {net: y0 + TRACK0 + index * TRACK_PITCH for index, net in enumerate(self.track_nets)}
+        for index, net in enumerate(self.strips):
+            sx = ox + self.strip_x(index)
+            contacts_up(sx, y0 + 0.07, y0 + wf - 0.07)
+            if net == self.sbar_net:
+                rect(METAL1, sx - STRIP_W / 2, y0 - bar_mid, sx + STRIP_W / 2, y0 + wf)
+            else:
+                rect(METAL1, sx - STRIP_W / 2, y0, sx + STRIP_W / 2, y0 + strip_top)
+                square(VIA1, sx, tracks[net], VIA)
+        if self.sbar_net:
+            rect(METAL1, x0, y0 - bar_mid - 0.12, x0 + self.width, y0 - bar_mid + 0.12)
+            terminals.append(Terminal(self.sbar_net, METAL1, y0 - bar_mid, x0, x0 + self.width))
+        for net, ty in tracks.items():
+            rect(METAL2, x0, ty - 0.1, x0 + self.width, ty + 0.1)
+            terminals.append(Terminal(net, METAL2, ty, x0, x0 + self.width))
+        self.activ_box = (ox, y0, ox + self.width_activ, y0 + wf)
+        return terminals
+
+
+def single_row(name):
+    kind, w, length, fingers, drain, gate, source, _ = MOS[name]
+    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return FingerRow(name, kind, round(w / fingers, 4), length, [gate] * fingers, strips)
+
+
+def matched_row(name):
+    devices, pattern = MATCHED[name]
+    entries = [MOS[device] for device in devices]
+    kind, w, length, fingers = entries[0][:4]
+    wf = round(w / fingers, 4)
+    source = entries[0][6]
+    letters = {chr(ord("A") + index): entry for index, entry in enumerate(entries)}
+    for letter, entry in letters.items():
+        count = pattern.count(letter)
+        if entry[6] != source or abs(entry[1] / entry[3] - wf) > 1e-6 or count != entry[3]:
+            raise ValueError(f"{name}: pattern does not fit device {letter}")
+    gates, strips = [], [source]
+    for index, letter in enumerate(pattern):
+        if letter == "x":
+            gates.append(source)
+            strips.append(source)
+        else:
+            gates.append(letters[letter][5])
+            # fingers come in pairs around a drain
+            strips.append(letters[letter][4] if strips[-1] == source else source)
+    return FingerRow(name, kind, wf, length, gates, strips, dummies=(0, len(pattern) - 1))
+
+
+def make_row(name):
+    return matched_row(name) if name in MATCHED else single_row(name)
+
+
+# ------------------------------------------------------------------------------
+# Blocks and capacitors
+# ------------------------------------------------------------------------------
+
+class Block:
+    """Finger rows side by side inside one guard ring of their bulk."""
+
+    def __init__(self, kind, bulk, names):
+        self.kind, self.bulk = kind, bulk
+        self.rows = [make_row(name) for name in names]
+        inner = sum(row.width for row in self.rows) + ROW_GAP * (len(self.rows) - 1)
+        self.low = min(row.low for row in self.rows) - RING_CLEAR - RING_W
+        self.high = max(row.wf + BAR_HIGH for row in self.rows) + RING_CLEAR + RING_W
+        self.margin = RING_CLEAR + RING_W + (0.3 if kind == "p" else 0.0)
+        self.width = inner + 2 * self.margin
+        self.height = self.high - self.low + (0.6 if kind == "p" else 0.0)
+
+    def draw(self, x0, y_edge, above):
+        """Draws the block from x0 with its outer edge on y_edge at the channel."""
+        well = 0.3 if self.kind == "p" else 0.0
+        base = y_edge + well - self.low if above else y_edge - well - self.high
+        terminals = []
+        x = x0 + self.margin
+        for row in self.rows:
+            terminals += row.draw(x, base)
+            x += row.width + ROW_GAP
+        # one implant over every PMOS row, because gaps between rows' own would be too narrow
+        if self.kind == "p":
+            boxes = [row.activ_box for row in self.rows]
+            rect(PSD, min(b[0] for b in boxes) - 0.3, min(b[1] for b in boxes) - 0.3,
+                 max(b[2] for b in boxes) + 0.3, max(b[3] for b in boxes) + 0.3)
+
+        # ring
+        rx0, rx1 = x0 + well, x0 + self.width - well
+        ry0, ry1 = base + self.low, base + self.high
+        for sx0, sy0, sx1, sy1 in ((rx0, ry0, rx1, ry0 + RING_W), (rx0, ry1 - RING_W, rx1, ry1),
+                                   (rx0, ry0, rx0 + RING_W, ry1), (rx1 - RING_W, ry0, rx1, ry1)):
+            rect(ACTIV, sx0, sy0, sx1, sy1)
+            rect(METAL1, sx0, sy0, sx1, sy1)
+        contacts_along(rx0 + 0.09, rx1 - 0.09, ry0 + RING_W / 2)
+        contacts_along(rx0 + 0.09, rx1 - 0.09, ry1 - RING_W / 2)
+        for cx in (rx0 + RING_W / 2, rx1 - RING_W / 2):
+            contacts_up(cx, ry0 + RING_W + 0.2, ry1 - RING_W - 0.2)
+        if self.kind == "n":
+            rect(PSD, rx0 - 0.1, ry0 - 0.1, rx1 + 0.1, ry0 + RING_W + 0.1)
+            rect(PSD, rx0 - 0.1, ry1 - RING_W - 0.1, rx1 + 0.1, ry1 + 0.1)
+            rect(PSD, rx0 - 0.1, ry0 - 0.1, rx0 + RING_W + 0.1, ry1 + 0.1)
+            rect(PSD, rx1 - RING_W - 0.1, ry0 - 0.1, rx1 + 0.1, ry1 + 0.1)
+        else:
+            rect(NWELL, x0, ry0 - well, x0 + self.width, ry1 + well)
+        ring_y = ry0 + RING_W / 2 if above else ry1 - RING_W / 2
+        terminals.append(Terminal(self.bulk, METAL1, ring_y, rx0 + RING_W, rx1 - RING_W))
+        return terminals
+
+
+class Capacitor:
+    """A cap_cmim with a TopMetal1 tab down to its top-plate landing."""
+
+    def __init__(self, name):
+        self.name = name
+        self.top_net, self.bottom_net, self.size = CAPS[name]
+        self.width = self.size + 1.2
+        self.height = self.size + 1.2 + 2.3
+
+    def draw(self, x0, y_edge):
+        size = self.size
+        mx, my = x0 + 0.6, y_edge + 2.3 + 0.6
+        rect(MIM, mx, my, mx + size, my + size)
+        rect(METAL5, mx - 0.6, my - 0.6, mx + size + 0.6, my + size + 0.6)
+        count = int((size - 0.72 + 0.84) / 1.26 + 1e-6)
+        first = (size - (count * 1.26 - 0.84)) / 2
+        for ix in range(count):
+            for iy in range(count):
+                rect(VMIM, mx + first + ix * 1.26, my + first + iy * 1.26,
+                     mx + first + ix * 1.26 + 0.42, my + first + iy * 1.26 + 0.42)
+        low, high = first - 0.42, first + count * 1.26 - 0.84 + 0.42
+        rect(TOPMETAL1, mx + low, my + low, mx + high, my + high)
+        # top-plate tab and its landing below the bottom plate
+        cx = snap(round((mx + size / 2) / X_PITCH) * X_PITCH)
+        pad_y = my - 0.6 - 0.65 - 0.5
+        rect(TOPMETAL1, cx - 0.82, pad_y - 0.63, cx + 0.82, my + low + 1.0)
+        rect(METAL5, cx - 0.5, pad_y - 0.5, cx + 0.5, pad_y + 0.5)
+        square(TOPVIA1, cx, pad_y, 0.42)
+        top = Terminal(self.top_net, METAL5, pad_y, cx, cx)
+        top.x = cx
+        bottom = Terminal(self.bottom_net, METAL5, my - 0.3, mx - 0.3, mx + size + 0.3)
+        bottom.avoid = cx
+        return [top, bottom]
+
+
+# ------------------------------------------------------------------------------
+# Landings and channel
+# ------------------------------------------------------------------------------
+
+def allocate(terminals):
+    """Gives each terminal its own vertical wire on the X_PITCH grid inside its span."""
+    used = {round(terminal.x / X_PITCH) for terminal in terminals if terminal.x is not None}
+    for terminal in sorted((t for t in terminals if t.x is None), key=lambda t: t.x1 - t.x0):
+        low, high = terminal.span()
+        first, last = int(-(-low // X_PITCH)), int(high // X_PITCH)
+        free = [k for k in range(first, last + 1) if k not in used
+                and (terminal.avoid is None or abs(k * X_PITCH - terminal.avoid) > 0.9)]
+        if not free:
+            raise ValueError(f"no landing left for {terminal.net} between {low:.2f} and {high:.2f}")
+        middle = (low + high) / 2
+        k = min(free, key=lambda k: abs(k * X_PITCH - middle))
+        used.add(k)
+        terminal.x = snap(k * X_PITCH)
+
+
+def pad_stack(layers, x, y):
+    """Vias and pads from the landing layer up through the given via layers."""
+    pads = {VIA1: METAL2, VIA2: METAL3, VIA3: METAL4, VIA4: METAL5}
+    for via in layers:
+        square(via, x, y, VIA)
+        metal = pads[via]
+        rect(metal, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+
+
+def main(path):
+    blocks_above, blocks_below = [], []
+    for spec in ABOVE:
+        blocks_above.append([Capacitor(name) for name in spec[1]] if spec[0] == "cap" else Block(*spec))
+    for spec in BELOW:
+        blocks_below.append(Block(*spec))
+
+    nets = {net for entry in MOS.values() for net in entry[4:8]}
+    nets |= {net for entry in CAPS.values() for net in entry[:2]}
+
+    # trunk heights, summing nodes apart from every other trunk
+    channel_low, y, trunk_y = 0.0, 0.0, {}
+    for net in sorted(nets, key=lambda net: (net in SUMMING, net in OUTPUTS, net)):
+        y += Y_PITCH + SUMMING_GAP * (net in SUMMING) + OUTPUT_GAP * (net in OUTPUTS)
+        trunk_y[net] = y
+    channel_high = y + Y_PITCH + SUMMING_GAP
+
+    # line above the channel
+    above, x = [], 0.0
+    for block in blocks_above:
+        if isinstance(block, list):
+            for cap in block:
+                above += cap.draw(x, channel_high + 0.5)
+                x += cap.width + 0.8
+            x += BLOCK_GAP - 0.8
+        else:
+            above += block.draw(x, channel_high + 0.5, above=True)
+            x += block.width + BLOCK_GAP
+    width_above = x
+
+    # line below
+    below, x = [], 0.0
+    for block in blocks_below:
+        below += block.draw(x, channel_low - 0.5, above=False)
+        x += block.width + BLOCK_GAP
+    width_below = x
+
+    allocate(above)
+    allocate(below)
+
+    # trunks
+    used = sorted({t.net for t in above + below})
+    for net in used:
+        xs = [t.x for t in above + below if t.net == net]
+        y = trunk_y[net]
+        rect(METAL4, min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
+        if net in PORTS or net in PROBED:
+            label = gdstk.Label(net, (snap(xs[0]), snap(y)), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1])
+            cell.add(label)
+            if net in PORTS:
+                rect(METAL4_PIN, min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
+    missing = [port for port in PORTS if port not in trunk_y]
+    if missing:
+        raise ValueError("ports with no wire: " + ", ".join(missing))
+
+    # verticals above the channel on Metal3, below on Metal5
+    for t in above:
+        y = trunk_y[t.net]
+        if t.layer == METAL1:
+            pad_stack((VIA1, VIA2), t.x, t.y)
+        elif t.layer == METAL2:
+            square(VIA2, t.x, t.y, VIA)
+        else:
+            pad_stack((VIA4, VIA3), t.x, t.y)
+        square(VIA3, t.x, y, VIA)
+        rect(METAL3, t.x - 0.1, y - 0.145, t.x + 0.1, t.y + 0.145)
+    for t in below:
+        y = trunk_y[t.net]
+        stack = ((VIA1,) if t.layer == METAL1 else ()) + (VIA2, VIA3, VIA4)
+        pad_stack(stack, t.x, t.y)
+        square(VIA4, t.x, y, VIA)
+        rect(METAL5, t.x - 0.1, t.y - 0.145, t.x + 0.1, y + 0.145)
+
+    library = gdstk.Library("amp_core", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(path)
+    box = cell.bounding_box()
+    print(f"amp_core: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um, "
+          f"{len(MOS)} MOS, {len(CAPS)} capacitors, {len(used)} nets, lines {width_above:.0f} and "
+          f"{width_below:.0f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/amp_core.gds")
