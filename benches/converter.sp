@@ -84,13 +84,8 @@ set num_threads=1
 save vdd#branch valid d0 d1 d2 d3 d4 d5 d6 d7 xadc.vop xadc.von vinp vinn vrefp vrefn dec_hi dec_lo
 
 * The converter is decided to within a code, so a reltol of 5e-4 serves here.
-* Gear stopped there on a timestep too small at node vcm after clock edges,
-* and the trapezoidal rule did not. A retry at a tighter reltol takes gear.
-if reltol_tran < 4e-4
-  option method=gear reltol=$&reltol_tran
-else
-  option method=trap reltol=$&reltol_tran
-end
+* 1e-3 and 2e-3 ran into 'timestep too small' at cycle edges.
+option method=gear reltol=$&reltol_tran
 tran 0.5n $&tstop 0 2n uic
 
 * supply power over whole conversions, from the first tracking cycle

@@ -29,7 +29,7 @@
 .csparam tsamp0={tsamp0}
 .csparam tstop={tsamp0 + nconv*1u - 250n}
 .csparam nconv={nconv}
-.param reltol_tran=5e-4
+.param reltol_tran=1e-4
 .csparam reltol_tran={reltol_tran}
 .func bit(c, b) {floor(c/2**b) - 2*floor(c/2**(b+1))}
 
@@ -161,15 +161,11 @@ set wr_singlescale
 set wr_vecnames
 save xadc.vop xadc.von vinp vinn vrefp vrefn dec_hi dec_lo xadc.rst
 + xadc.top_a xadc.top_b xadc.bvin_a xadc.bvo_a xadc.bvo_b xadc.amp_a xadc.amp_b xadc.mux_vin xadc.mux_vo
-* Gear at reltol 5e-4 stopped on a timestep too small at node vcm, 0.3 ns
-* after a clock edge, with step ceilings of 2 ns and 1 ns alike. The
-* trapezoidal rule at 5e-4 ran through at half the CPU time of gear at 1e-4,
-* so it is the default and gear takes the tighter retry.
-if reltol_tran < 4e-4
-  option method=gear reltol=$&reltol_tran
-else
-  option method=trap reltol=$&reltol_tran
-end
+* At reltol 5e-4 the runs took half the CPU time but stopped on a timestep
+* too small at node vcm, 0.3 ns after a clock edge, with gear and the
+* trapezoidal rule, with step ceilings of 2, 1 and 0.5 ns, and with 100 Newton
+* iterations a time point alike.
+option method=gear reltol=$&reltol_tran
 tran 0.1n $&tstop 0 2n uic
 let vo = v(xadc.vop) - v(xadc.von)
 let vi = v(vinp) - v(vinn)

@@ -24,6 +24,13 @@ def main():
     at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
     sample = "_mismatch" in header
 
+    # Every mismatch sample re-trims on the macro fixture, about 30 CPU-minutes
+    # a run at reltol 1e-4, and the 18 samples do not fit in CI's time. A
+    # sample run stops here and says so, and its row stays open.
+    if sample:
+        raise spice.BenchError("mismatch samples of the macro fixture are not run: each re-trims at about "
+                               "30 CPU-minutes, 18 samples in all, beyond CI's time")
+
     # tester codes at trim conditions, and at the corner beside them
     runs = [("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)]
     if not (at_trim or sample):

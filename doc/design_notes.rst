@@ -80,6 +80,31 @@ A1 output common mode 35 to 50 mV high
    density, and the CM loop's finite gain left the difference. The sinks went from 7.5 to 8.5 um; the
    common mode is now within 8 mV of VCM at every corner.
 
+Trim span +/-0.42 % in uneven steps
+   The span must hold Ca/Cb and Cs/Cf mismatch with the process spread. The trim unit went from 1.08 to
+   1.32 uA and the auxiliary base share from four units to two, with the main share lowered to keep the total
+   tail at 150 uA. A code sweep of the earlier residue deck (ideal bias, 1.2 V, 27 C, vin = 0.05 V) reads
+   -0.48 to +0.42 % at tt, -0.62 to +0.42 % at ss and -0.79 to +0.41 % at ff, in steps of 0.056 to 0.073 %,
+   0.067 to 0.082 % and 0.078 to 0.095 %. The steps grow toward code 15 because the auxiliary pair's gm/ID
+   rises as its current falls. Fifteen steps of at most 0.08 % can reach +/-0.6 % only if all are equal, so
+   the span and step goals cannot both hold with a binary 4-bit code, and the item stays open.
+
+Wire loads of the drawn core
+   The first floorplan put 100 to 110 fF on A1's inputs, 150 to 170 fF on A2's summing nodes and about 200 fF
+   on the outputs, against 5 to 20 fF estimated, and the loop crossover fell to 14 to 18 MHz. The summing-node
+   blocks now sit at one end with the summing trunks 1.2 um apart and the output trunks 0.8 um apart, which
+   gives about 50, 62 and 125 to 130 fF and a crossover of 18 to 23 MHz.
+
+DRC of the drawn core
+   The PMOS implant was drawn 0.18 um past Activ where the gate needs 0.30 um (pSD.i), the wider implants of
+   neighbouring rows then came too close (pSD.b), and contacts spread along a bar were snapped edge by edge,
+   so one came out 0.165 um wide and read as a contact bar (CntB). One implant now covers each PMOS block,
+   and each contact is snapped at its centre.
+
+LVS with estimated loads
+   LVS refused the schematic while the cparasitic wire estimates were in amp_core. They were removed once the
+   layout matched, because the extraction carries the real loads.
+
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------
 
@@ -106,6 +131,36 @@ CMFB refresh clock at the sampling edge
 Reset left 8 mV on VO at ff_hot
    The rst driver was sized for 20 fF, but the reset gates in amp_core load it with about 200 fF. The rst and
    amp-phase drivers were widened.
+
+Converter thresholds at 213 to 270 mV
+   The StrongARM kicked its inputs by about 66 mV differential through the 1/2 um mux and pulled the signal
+   common mode down by about 70 mV at clkc while the ladder taps stayed put, so the converter saw its
+   thresholds at 219 to 228 mV at tt and down to -270 mV at ss_cold. The 100 fF across the inputs held only
+   the difference and carried charge from one residue to the next. A continuous preamplifier with rppd loads
+   now sits ahead of the latch, with the signal and reference pairs on separate tails biased from the IREF
+   diode, and the capacitor is gone. The comparator bench in the macro fixture reads +/-126.5, +/-123.5 and
+   +/-123.7 mV at tt, ss_cold and ff_hot, a kick of 6 to 11 mV, and at most 23.6 mV of error on 18 mismatch
+   samples. With VO from the MDAC, the residue path reads 125 to 128 mV at ss_cold and ff_hot.
+
+Preamplifier gain of 0.4
+   The first preamplifier paired inp against inn and refp against refn in weak inversion. Each pair then
+   carried the whole 125 mV at the threshold, the gain fell to 0.4 and the offset reached about 25 mV, so a tt
+   sample read +153.5 and -84.5 mV. Each signal input is now paired with the tap on its own side, so both
+   pairs sit near balance at the threshold. The gain is 2.8 and the offset sigma about 4 mV.
+
+Comparator fixture start-up
+   The comparator fixture stopped on a timestep too small at its second edge at tt, and one ss_cold sample
+   failed its operating point at node vcm. The supplies now ramp from zero with uic, and a run that stops is
+   repeated once with a 0.5 ns step ceiling.
+
+Step 5 racing the reset release
+   Every closing of step 5 came from the same delayed edge (c5) as the reset release. At ff_hot rst crossed
+   VDD/2 5.52 ns after the clock while the comparator mux closed at 5.48 ns and the amplify switches at
+   5.55 ns, so the comparator and bank charge landed on VO while the reset still conducted and A2 kept part of
+   it. The closings now wait for a hold signal that falls only after rst_b has risen at the reset gates,
+   through one short delay stage. The phasegen deck reads a reset lead of 0.96, 1.49 and 0.72 ns at tt,
+   ss_cold and ff_hot, and 0.62 ns at its fastest crossing. The last closing lands 13.0 ns after the edge at
+   ss, 1.08 V, 125 C, which leaves 86 ns of amplify window.
 
 1.3 Control logic
 -----------------
@@ -148,6 +203,27 @@ Codes repeated after a lost VALID pulse
    code again for the missing conversions. The benches now check that each VALID pulse lies one conversion
    after the one before.
 
+Banks trimming in opposite directions
+   The earlier residue deck read bank B's gain from a second residue taken after a decision of +/-1, so any
+   error of the reference term (VREF through the bench's 100 ohm and the DAC switches) was read as bank B's
+   gain. With a decision of 0 on both residues (vin = 0.05 V) the two banks agree within 0.01 % at every code
+   (-0.539 and -0.541 % at code 0, +0.304 and +0.307 % at code 15, tt). The residue fixture now fits each
+   bank over recirculated residues of several conversions.
+
+Timestep too small at node vcm in the macro fixtures
+   With the whole macro as the fixture, gear at reltol 5e-4 stopped 0.3 ns after a clock edge with trouble at
+   node vcm, with step ceilings of 2, 1 and 0.5 ns, with abstol 1e-10, vntol 1e-5 or maxord 2 alike. Gear at
+   1e-4 ran through at twice the CPU time. The trapezoidal rule at 5e-4 ran the same six-conversion run to its
+   end in 741 CPU-s, so the fixture and the converter use it and repeat a stopped run once with gear at 1e-4.
+
+Loop probes in the extracted core
+   The loop bench found its probes (Cb and the CM inputs) by instance name inside amp_core, and the extracted
+   core is flat. The probes are now found by their nets.
+
+Converter waveforms without names
+   ngspice wrote the converter's waves without vector names and with a scale column each, so the fit read
+   nothing. The write now sets wr_singlescale and wr_vecnames.
+
 1.5 Whole converter
 -------------------
 
@@ -170,4 +246,62 @@ Eight DC inputs: 3 LSB at ff_hot, second attempt
    converter gain about 2.5 % high where it was about 1 % before. The residue bench, which has no comparator,
    still reads 0.18 % after trim there, so the spread comes from the decision path or the references in the
    whole converter. The cause is not found yet, and the row stays open.
+
+2. Corner crossings
+===================
+
+``make crossings`` runs the shortest bench of each block at the crossings of process, supply, temperature and
+passives, from a scratch copy of the configuration under build/crossings. The phasegen deck was run at all six
+crossings with the circuit of this build, and every run kept the order of the edge sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16 18
+
+   * - Crossing
+     - Reset lead (ns)
+     - Top plate open (ns)
+     - Last closing (ns)
+     - Supply current (uA)
+     - Order
+   * - ss, 1.32 V, -40 C
+     - 0.89
+     - 0.30
+     - 6.99
+     - 14.7
+     - kept
+   * - ff, 1.08 V, 125 C
+     - 0.98
+     - 0.25
+     - 7.73
+     - 14.1
+     - kept
+   * - ss, 1.08 V, 125 C
+     - 1.56
+     - 0.45
+     - 13.04
+     - 12.2
+     - kept
+   * - ff, 1.32 V, -40 C
+     - 0.62
+     - 0.18
+     - 4.23
+     - 15.4
+     - kept
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 1.47
+     - 0.51
+     - 9.42
+     - 11.7
+     - kept
+   * - ff, 1.32 V, 125 C, wcs passives
+     - 0.73
+     - 0.15
+     - 7.07
+     - 18.9
+     - kept
+
+The comparator, loop and residue benches were not run at the crossings in this build. Their macro fixtures
+cost about 100 to 200 CPU-s per simulated microsecond, and the CPU went to the sign-off corners. They stay
+open as the crossings item in signoff/pending.
 

@@ -21,34 +21,47 @@ def _logical_lines(lines):
     return groups
 
 
-def rename_terminal(text, subckt, instance, index, new_net, expect=None):
-    """Renames terminal `index` (0-based) of `instance` inside `subckt`."""
-    groups = _logical_lines(text.splitlines())
+def _rewrite(text, subckt, edit):
+    """Calls edit(head, tokens) on every statement inside subckt; a statement
+    for which it returns new tokens is written back as one line. Returns the
+    text and the count of statements changed."""
     inside = False
     found = 0
     out = []
-    for group in groups:
+    for group in _logical_lines(text.splitlines()):
         words = group[0].split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
             inside = True
         elif head == ".ends":
             inside = False
-        if inside and head == instance.lower():
+        if inside and head:
             statement = " ".join([group[0]] + [line[1:] for line in group[1:]])
-            tokens = statement.split(";")[0].split()
-            nodes = [token for token in tokens[1:] if "=" not in token][:-1]
-            if index >= len(nodes):
-                raise NetlistError(f"{instance} in {subckt} has only {len(nodes)} terminals")
-            if expect is not None and nodes[index].lower() != expect.lower():
-                raise NetlistError(f"{instance} terminal {index} is {nodes[index]}, not {expect}")
-            tokens[1 + index] = new_net
-            group = [" ".join(tokens)]
-            found += 1
+            tokens = edit(head, statement.split(";")[0].split())
+            if tokens is not None:
+                group = [" ".join(tokens)]
+                found += 1
         out.extend(group)
+    return "\n".join(out) + "\n", found
+
+
+def rename_terminal(text, subckt, instance, index, new_net, expect=None):
+    """Renames terminal `index` (0-based) of `instance` inside `subckt`."""
+    def edit(head, tokens):
+        if head != instance.lower():
+            return None
+        nodes = [token for token in tokens[1:] if "=" not in token][:-1]
+        if index >= len(nodes):
+            raise NetlistError(f"{instance} in {subckt} has only {len(nodes)} terminals")
+        if expect is not None and nodes[index].lower() != expect.lower():
+            raise NetlistError(f"{instance} terminal {index} is {nodes[index]}, not {expect}")
+        tokens[1 + index] = new_net
+        return tokens
+
+    text, found = _rewrite(text, subckt, edit)
     if found != 1:
         raise NetlistError(f"found {found} instances {instance} in subckt {subckt}")
-    return "\n".join(out) + "\n"
+    return text
 
 
 def detach_instance(text, subckt, instance, new_subckt, ports):
@@ -92,31 +105,21 @@ def rename_where(text, subckt, models, index, net, new_net, condition=None):
     the models inside subckt (optionally only where terminal condition[0] is on
     net condition[1]), for flat netlists such as an extracted layout."""
     models = {model.lower() for model in models}
-    groups = _logical_lines(text.splitlines())
-    inside = False
-    found = 0
-    out = []
-    for group in groups:
-        words = group[0].split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
-            inside = True
-        elif head == ".ends":
-            inside = False
-        if inside and head.startswith("x"):
-            statement = " ".join([group[0]] + [line[1:] for line in group[1:]])
-            tokens = statement.split(";")[0].split()
-            nodes = [token for token in tokens[1:] if "=" not in token]
-            if nodes and nodes[-1].lower() in models and index < len(nodes) - 1:
-                terminals = nodes[:-1]
-                matches = terminals[index].lower() == net.lower()
-                if condition is not None:
-                    matches = matches and terminals[condition[0]].lower() == condition[1].lower()
-                if matches:
-                    tokens[1 + index] = new_net
-                    group = [" ".join(tokens)]
-                    found += 1
-        out.extend(group)
+
+    def edit(head, tokens):
+        nodes = [token for token in tokens[1:] if "=" not in token]
+        if not head.startswith("x") or not nodes or nodes[-1].lower() not in models or index >= len(nodes) - 1:
+            return None
+        terminals = nodes[:-1]
+        matches = terminals[index].lower() == net.lower()
+        if condition is not None:
+            matches = matches and terminals[condition[0]].lower() == condition[1].lower()
+        if not matches:
+            return None
+        tokens[1 + index] = new_net
+        return tokens
+
+    text, found = _rewrite(text, subckt, edit)
     if not found:
         raise NetlistError(f"no instance of {' or '.join(sorted(models))} in {subckt} has {net} on terminal {index}")
-    return "\n".join(out) + "\n"
+    return text

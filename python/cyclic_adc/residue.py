@@ -328,7 +328,7 @@ def read_fixture(job, figures, codes, supply, inputs=INPUTS):
     return FixtureRun(gains, conversions, lead, caps)
 
 
-RELTOL_RETRY = 1e-4
+RELTOL_RETRY = 5e-5
 
 
 def run_fixtures(runs, folder, netlist):

@@ -8,8 +8,10 @@ One fully differential 1.5-bit MDAC with two ping-pong capacitor banks samples t
 recirculates its residue once per cycle of a 10 MHz clock. The MDAC uses active feedback. A unity-gain buffer A2
 copies the residue VO to VX, which drives the feedback capacitors, so the finite-gain error of the main amplifier
 A1 cancels when b1 A1 = b2 A2 + 1. A 4-bit code on A1 (TRIM[3:0]) sets that balance, and a Python trim procedure
-picks the code from DOUT at tester DC levels. Two StrongARM comparators make the 1.5-bit decisions, and one
-SystemVerilog module sequences the ten cycles and forms DOUT with digital redundancy.
+picks the code from DOUT at tester DC levels. Two StrongARM comparators behind small resistively loaded
+preamplifiers make the 1.5-bit decisions, and one SystemVerilog module sequences the ten cycles and forms DOUT
+with digital redundancy. The amplifier core (A1, A2, Ca, Cb and both CMFB) is drawn by a gdstk script, and the
+converter benches simulate its extracted netlist.
 
 ## 1. Block diagram
 
@@ -23,11 +25,11 @@ The signal path and the control are shown below.
             |      |                   +-----------------------------+
             +-> input mux <------------------------------------------- VO
                   |
-            comparator hi, comparator lo <-- ladder taps VCM +/- 62.5 mV (VREFP - VREFN)
+   preamplifier + comparator hi, lo <-- ladder taps VCM +/- 62.5 mV (VREFP - VREFN)
                   | DEC_HI, DEC_LO
  CLK, RST_N --> cyclic_ctrl.sv --> levels --> phasegen --> switch phases
                   +--> DOUT[7:0], VALID
- IREF 10 uA --> bias --> A1 tail, A2 tail, CM replica
+ IREF 10 uA --> bias --> A1 tail, A2 tail, CM replica, comparator preamplifier tails
 ```
 
 ## 2. Results
@@ -96,16 +98,18 @@ logic captures the decisions at the falling edges and forms
 
 Every rising edge runs the same sequence in phasegen: the tracking bank's top plates open first (the sampling
 instant), the comparators latch, all other switches open and the amplifiers are reset, and the new configuration
-closes about 4 ns after the edge. The logic changes its levels at the falling edge, and phasegen latches them only
-between the opening and the closing of the next edge.
+closes once the reset has been released, about 6 ns after the edge at tt and at most 13 ns at ss, 1.08 V, 125 C.
+Every closing waits for rst_b to have risen at the reset gates, through one short delay stage, so no charge lands
+on VO while the reset still conducts. The logic changes its levels at the falling edge, and phasegen latches them
+only between the opening and the closing of the next edge.
 
 The trim applies DC levels at VIN for each code, fits the residue gain and the mid-scale offset by least squares
 against the converter's transfer, and keeps the code whose gain lies nearest 2:
 
     python3 -m cyclic_adc.trim TESTER.json --out result.json
 
-In the benches its tester is the converter's transfer with the residue gains of transistor MDAC runs at codes 0,
-8 and 15 at the corner's process, 1.2 V and 27 C. Missing, garbled or out-of-range tester data ends with an error
+In the benches its tester is the converter's transfer with the residue gains that the macro fixture measures at
+codes 0, 8 and 15 at the corner's process, 1.2 V and 27 C. Missing, garbled or out-of-range tester data ends with an error
 and exit code 2, never with a code.
 
 ## 5. Tools and set-up
@@ -113,18 +117,21 @@ and exit code 2, never with a code.
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches
 at the typical, slow-cold and fast-hot corners and judges every row; only a last line SIGNOFF PASS is signed off.
 It also needs ngspice 45 with d_cosim and Icarus Verilog, Yosys, OpenSTA and the OpenROAD flow scripts, and the
-IHP SG13G2 kit under `$PDK_ROOT`. Python 3 needs numpy, and pytest for the tests (`requirements.txt`).
+IHP SG13G2 kit under `$PDK_ROOT`, with KLayout, Magic and Netgen for the drawn core. Python 3 needs numpy and
+gdstk, and pytest for the tests (`requirements.txt`).
 
 Two commands do all set-up and work:
 
 | Command | What it does |
 |---|---|
 | `make main` | builds from source, then converts the eight DC inputs on the whole transistor converter at tt and prints codes, errors and power |
-| `make test` | what CI runs: unit tests, logic tests and `signoff run signoff/adc.toml` whole |
+| `make test` | what CI runs: unit tests, logic tests, then `signoff run` whole on signoff/adc.toml and signoff/core.toml |
 
 `bash .ci/run` installs the packages and then calls `make test`. While designing, `make sim-BENCH CORNER=ss_cold`
-runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, and `make cpu-times` prints the
-CPU time of each bench from the last whole run.
+runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, `make layout` draws the amplifier
+core into build/layout/amp_core.gds (`make layout-image` renders doc/img/amp_core_layout.png), `make crossings`
+runs the shortest block benches at the corner crossings, and `make cpu-times` prints the CPU time of each bench
+from the last whole run.
 
 ## 6. Benches and CPU time
 
