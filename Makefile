@@ -37,9 +37,13 @@ unit:
 
 logic: rtl-sim reset-test cosim-smoke
 
-# every configuration runs, and the target fails if either does
+# Both configurations run side by side, and the target fails if either does.
+# The core's report follows the converter's.
 signoff:
-	@status=0; signoff run $(CONFIG) || status=1; signoff run signoff/core.toml || status=1; exit $$status
+	@mkdir -p build
+	@signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/signoff_core.log; exit $$status
 
 # one bench at one corner while designing: make sim-loop CORNER=ss_cold
 CORNER ?= tt

@@ -36,7 +36,8 @@ def main():
     # converter and residue fixture side by side at the corner with the code held
     at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
     with ThreadPoolExecutor(max_workers=2) as pool:
-        converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, supply=supply)
+        converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, runs=4,
+                                 supply=supply)
         if at_trim and result.code in tester_run.gains:
             fixture = tester_run.gains[result.code]
         else:

@@ -139,8 +139,10 @@ Converter thresholds at 213 to 270 mV
    the difference and carried charge from one residue to the next. A continuous preamplifier with rppd loads
    now sits ahead of the latch, with the signal and reference pairs on separate tails biased from the IREF
    diode, and the capacitor is gone. The comparator bench in the macro fixture reads +/-126.5, +/-123.5 and
-   +/-123.7 mV at tt, ss_cold and ff_hot, a kick of 6 to 11 mV, and at most 23.6 mV of error on 18 mismatch
-   samples. With VO from the MDAC, the residue path reads 125 to 128 mV at ss_cold and ff_hot.
+   +/-123.7 mV at tt, ss_cold and ff_hot and a kick of 6 to 11 mV. On six mismatch samples at each corner
+   (``signoff sim signoff/adc.toml comparator --corner C``, run outside CI) the worst errors are 21.0 mV at tt,
+   21.0 mV at ss_cold and 23.6 mV at ff_hot, with a threshold sigma of about 7 to 8 mV. CI runs the tt samples
+   only, to save about 60 CPU-minutes. With VO from the MDAC, the residue path reads 125 to 128 mV at ss_cold and ff_hot.
 
 Preamplifier gain of 0.4
    The first preamplifier paired inp against inn and refp against refn in weak inversion. Each pair then
@@ -212,9 +214,16 @@ Banks trimming in opposite directions
 
 Timestep too small at node vcm in the macro fixtures
    With the whole macro as the fixture, gear at reltol 5e-4 stopped 0.3 ns after a clock edge with trouble at
-   node vcm, with step ceilings of 2, 1 and 0.5 ns, with abstol 1e-10, vntol 1e-5 or maxord 2 alike. Gear at
-   1e-4 ran through at twice the CPU time. The trapezoidal rule at 5e-4 ran the same six-conversion run to its
-   end in 741 CPU-s, so the fixture and the converter use it and repeat a stopped run once with gear at 1e-4.
+   node vcm, with step ceilings of 2, 1 and 0.5 ns, and with abstol 1e-10, vntol 1e-5 or maxord 2 alike. The
+   trapezoidal rule at 5e-4 ran one six-conversion run to its end in 741 CPU-s, but in a whole sign-off it
+   stopped the same way on most mismatch samples and on the ss_cold and ff_hot runs. The fixture runs gear at
+   1e-4, which ran through every time, at about 200 CPU-s per simulated microsecond. The cause is not found.
+
+Residue mismatch samples beyond CI's time
+   Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and
+   27 C, then the held code at the corner), about 30 CPU-minutes at reltol 1e-4. The 18 samples alone would
+   take about 9 CPU-hours, so a sample run of the residue bench stops with that reason and the mismatch row
+   stays open.
 
 Loop probes in the extracted core
    The loop bench found its probes (Cb and the CM inputs) by instance name inside amp_core, and the extracted
@@ -246,6 +255,14 @@ Eight DC inputs: 3 LSB at ff_hot, second attempt
    converter gain about 2.5 % high where it was about 1 % before. The residue bench, which has no comparator,
    still reads 0.18 % after trim there, so the spread comes from the decision path or the references in the
    whole converter. The cause is not found yet, and the row stays open.
+
+Eight DC inputs after power-up: every code 2 LSB high
+   The power_up bench of the CI run of this build, on the extracted core with the comparator preamplifier and
+   the new edge sequence, reads 15, 48, 81, 114, 147, 180, 213 and 245 for the centres of codes 13 to 243. The
+   error is the same at every input, so it is an offset of about 8 mV at the input, and the converter's gain
+   is right. The reset code has no offset removal, so function_typical reads 2 LSB. The offset came with the
+   extracted core and the new comparator, which went in together, and its source is not found yet. A run of
+   the schematic core (``signoff sim ... --schematic``) would separate the two.
 
 2. Corner crossings
 ===================

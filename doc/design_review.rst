@@ -123,7 +123,8 @@ accepted. The table gives the failing case, its severity, the fix and the test o
      - Every fixture that feeds a row is the analog macro itself (``adc_analog``) with its bias cell on the bench
        IREF, the transistor phasegen on CLK and the real comparators. Only the phase levels come from bench
        sources. Each bank's gain is fitted by least squares over the residues of several conversions.
-     - ``residue``, ``loop`` and ``noise`` benches at every corner.
+     - ``residue``, ``loop`` and ``noise`` benches at every corner. The residue bench's mismatch samples are not
+       run in CI (about 30 CPU-minutes each) and are listed as pending.
    * - F2
      - No run compared the residue bench with the whole converter, and the two disagreed by up to 1.7 % at
        ff_hot.
@@ -174,5 +175,6 @@ accepted. The table gives the failing case, its severity, the fix and the test o
        took 47 minutes with the convert bench timing out.
      - major
      - A step ceiling of 2 ns on every transient. The product fixtures run several inputs and trim codes in one
-       transient, with TRIM stepped between conversions.
-     - The CPU table in the README, from the last whole run.
+       transient, with TRIM stepped between conversions. The macro fixture still stops at reltol 5e-4 and costs
+       about 200 CPU-s per simulated microsecond at 1e-4, so CI stays above its aim.
+     - The CPU table in the README, from the last whole run. Listed as pending (``ci_time``).

@@ -34,35 +34,41 @@ The signal path and the control are shown below.
 
 ## 2. Results
 
-The table gives each row of the specification with its worst figure over the corners, from one whole run of
-`signoff run signoff/adc.toml` in CI on commit 32aa906 (SIGNOFF FAIL there: dc_inputs missed at ff_hot, and the
-model rows not measured). All transistor figures come from schematic simulations with kit devices and estimated
-wire loads. The amplifier core is not drawn yet, so no figure comes from an extracted layout, and the
-real-number model is not built yet. Rows still open are listed in `signoff/pending`, which CI prints.
+The table gives each row of the specification with its figures from one whole run of `.ci/run` on a clean clone
+of commit eacccf1, which this build only changes in bench scheduling, pending rows and documents. Every figure
+comes from transistor simulations in which the amplifier core is the netlist extracted from its drawn layout and
+the other blocks are schematics with estimated wire loads. The converter benches at ss_cold and ff_hot and the
+loop and residue benches at those corners had not finished when this page was written, so their cells say so;
+the figures of the run that CI makes on this commit stand in its log. The real-number model is not built yet.
+Rows still open are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Residue gain error after trim | at most 0.4 % | 0.239 % (tt 0.091, ff_hot 0.179) | ss_cold | residue | schematic |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | 0.318 % | ss_cold sample 4 | residue | schematic |
-| Residue gain error before trim (reported) | none | 0.091 to 0.319 % | tt, ff_hot | residue | schematic |
-| Phase margin, active-feedback loop | at least 55 deg | 73.4 deg (tt 75.9, ff_hot 74.4) | ss_cold | loop | schematic |
-| Phase margin, A2 loop | at least 45 deg | 85.6 deg | ff_hot | loop | schematic |
-| Phase margin, CM loops | at least 45 deg | 86.3 deg | tt | loop | schematic |
-| Eight DC inputs after power-up, reset code | at most 1 LSB | 1 LSB | tt | power_up | schematic |
-| Eight DC inputs after trim, offset removed | at most 1 LSB | 3 LSB (tt 1, ss_cold 0), missed | ff_hot | convert | schematic |
-| Supply power, comparators and logic included | at most 1.2 mW | 0.897 mW (analog 0.877, logic 0.020) | tt | power_up | schematic, logic from OpenSTA |
-| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 479 uV (tt 434, ss_cold 419) | ff_hot | noise | schematic |
+| Residue gain error after trim | at most 0.4 % | 0.058 % at tt (code 6); ss_cold, ff_hot in CI's log | tt | residue | extracted core |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run: each sample re-trims at about 30 CPU-minutes | | residue | pending |
+| Residue gain error before trim (reported) | none | 0.054 % at tt (code 8); codes 0 and 15 read -0.28 and +0.28 % | tt | residue | extracted core |
+| Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.795 ns | tt | residue | extracted core |
+| Phase margin, active-feedback loop | at least 55 deg | 73.3 deg at tt (code 15; code 0 76.8, code 6 75.3) | tt | loop | extracted core |
+| Phase margin, A2 loop | at least 45 deg | 93.3 deg at tt | tt | loop | extracted core |
+| Phase margin, CM loops | at least 45 deg | 83.8 deg at tt | tt | loop | extracted core |
+| Phase margin, core alone with its load (core.toml) | at least 55 deg | 73.2 deg (tt 75.0, ss_cold 74.7) | ff_hot | core_loop | extracted core |
+| Eight DC inputs after power-up, reset code | at most 1 LSB | 2 LSB, missed: every code 2 LSB high | tt | power_up | extracted core |
+| Eight DC inputs after trim, offset removed | at most 1 LSB | in CI's log | | convert | extracted core |
+| Supply power, comparators and logic included | at most 1.2 mW | 0.918 mW (analog 0.898, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
+| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 474 uV (tt 423, ss_cold 420) | ff_hot | noise | extracted core |
+| Comparator threshold error from +/-125 mV (own row) | at most 62.5 mV | 3.0 mV (ff_hot 2.7), 6 tt samples worst about 21 mV | tt, ss_cold | comparator | schematic |
+| Comparator decision time (own row) | at most 2.5 ns | 1.48 ns (tt 0.90, ff_hot 0.60) | ss_cold | comparator | schematic |
 | DNL, missing codes, SNDR | 0.5 LSB, 0, 46 dB | not measured | | model | model not built |
 | Model against transistors | at most 1 LSB | not measured | | convert | model not built |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic, reset | RTL in Icarus; the bench checks DOUT against the formula, not yet around the model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | logic, reset | RTL in Icarus |
 | Flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 45.95 ns, 0.126 ns | slow and fast | flow | routed netlist |
+| Core DRC errors, LVS (core.toml) | 0, match | 0, match | | drc, lvs | drawn core |
 
-The loop bench also reports A1 and A2 DC gains of 32.8 and 32.3 dB at tt (32.8 and 32.1 dB at ss_cold), a balance
-b1 A1 / (b2 A2 + 1) of 0.978 at tt at the reset code, and an A2 closed-loop gain of 0.936 whose local slope varies by
-1.1 to 1.4 % over VO = +/-0.5 V. The noise estimate at ff_hot, 125 C is made of 217 uV sampled on the input and
-427 uV from the seven residues (627 uV sampled in the amplify phase, 374 uV of A2 reset charge and 115 uV of A1
-reset charge, each in residue volts). The curves below come from the CI run on commit f629972, whose loop and
-residue figures are the same to the last digit.
+The loop bench at tt also reports A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of
+1.09 at the trimmed code. Its slow sweep reads an A2 closed-loop gain of 0.915 whose local slope varies by 17.8 %
+over VO = +/-0.5 V, with VO - VX up to 68 mV, where the earlier MDAC-only fixture read 1.1 to 1.4 %. The residue
+gain after trim is still within its limit, and the cause of the spread is not found yet. The curves below come
+from the CI run on commit f629972, with the earlier fixtures and the schematic core.
 
 ![Loop gains at tt](doc/img/loop_gain_tt.png)
 
@@ -135,30 +141,44 @@ from the last whole run.
 
 ## 6. Benches and CPU time
 
-The benches are listed below with the CPU time that each took in the same whole run (`make cpu-times` prints
-it from `build/signoff/adc/spec`; command benches report their own CPU time as cpu_s).
+Every bench that feeds a row runs the analog macro itself as its fixture: the bias cell on the 10 uA IREF, the
+transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
+come from bench sources, and in power_up and convert the logic runs in d_cosim. The table below gives the CPU time
+of each run as the benches printed it (cpu_s) in the CI run of commit eacccf1.
 
-| Bench | Runs | CPU per run | Longest run | Total |
-|---|---|---|---|---|
-| residue | 21 (3 corners, 18 samples) | 3.9 min | 7.0 min | 81.6 min |
-| convert | 3 | 31.3 min | 41.8 min | 93.8 min |
-| power_up | 1 | 26.5 min | 26.5 min | 26.5 min |
-| loop | 3 | 0.8 min | 1.0 min | 2.4 min |
-| noise | 3 (at 125 C) | 0.5 min | 0.6 min | 1.6 min |
-| flow | 1 | 1.9 min (wall) | | 1.9 min |
-| logic, reset | 1 each | seconds | | |
+| Bench | Runs | CPU per run | What one run simulates |
+|---|---|---|---|
+| residue | 3 corners (mismatch samples stop, see pending) | 34 min at tt | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | above 60 min | the same trim, eight DC inputs on the converter in four runs, the held code beside them |
+| loop | 3 | 46 min at tt | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
+| power_up | 1 | 45 min | eight DC inputs on the converter in four runs from a supply ramp |
+| noise | 3 (at 125 C) | 5 to 6 min | a steady state and .noise |
+| comparator | 3 corners and 6 tt samples | 3 to 5 min | input staircases through the mux on both comparators |
+| core_loop (core.toml) | 3 | 1.5 min | the macro to a steady amplify phase, then .ac of the core |
+| flow | 1 | 2 min (wall) | synthesis, place and route of the logic |
 
-The whole sign-off took 206 CPU-minutes and 40 minutes on eight cores; CI as a whole took about 43 minutes,
-over its aim of 30. The converter runs are the longest, at about 100 s of CPU per simulated microsecond at
-reltol 5e-4, and most of them are repeated at 1e-4 after a 'timestep too small' (design notes, section 1.4), so
-power_up and convert share their eight inputs over four and two simulations side by side.
+The macro fixture costs about 200 CPU-s per simulated microsecond at reltol 1e-4. At 5e-4 it stops on a timestep
+too small at node vcm just after a clock edge, with gear and with the trapezoidal rule (design notes, section
+1.4), so CI takes well over its aim of 30 minutes and the residue mismatch samples are not run. Both items are in
+`signoff/pending`.
 
-The decks comparator, phasegen and mdac_residue feed no row, so `signoff run` does not run them; they are run by
-hand with `make sim-NAME CORNER=...`. The logic power comes from OpenSTA on the synthesised netlist at 10 MHz, with
-the switching activity of the logic testbench run on that netlist, because the RTL's internal names do not survive
-synthesis.
+The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
+hand, and the second is the transient that the residue, convert and loop benches run. The logic power comes from
+OpenSTA on the synthesised netlist at 10 MHz, with the switching activity of the logic testbench run on that
+netlist, because the RTL's internal names do not survive synthesis.
 
-## 7. Documents
+## 7. Amplifier core layout
 
-`doc/design_review.rst` holds the review findings of the plan and the run that covers each.
-`doc/design_notes.rst` holds the design failures met while building and their fixes.
+The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 385.3 by 68.1 um. A1's and A2's input pairs and
+mirrors are common-centroid finger rows with a dummy at each end, Ca and Cb are placed in ABBA order, the reset
+gates' PMOS sit in their own N-well on VCM, every block has a guard ring, and every port is labelled on metal in
+the top cell. `signoff run signoff/core.toml` checks DRC and LVS and runs core_loop on the extracted core. The
+wiring is one trunk per net in a channel with one drop per terminal, and each capacitor is a single cap_cmim, not
+an array of units with dummies.
+
+![Amplifier core layout](doc/img/amp_core_layout.png)
+
+## 8. Documents
+
+`doc/design_review.rst` holds the review findings of the plan and of the first circuit, and the run that covers
+each. `doc/design_notes.rst` holds the design failures met while building, their fixes, and the corner crossings.
