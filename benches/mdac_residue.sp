@@ -12,7 +12,7 @@
 
 * run parameters (the scripts override these)
 .param nconv=2 vcm={vdd/2} tramp=200n tclk=300n
-.param vin0=-0.4600 vin1=0.4850 vin2=0 vin3=0 vin4=0 vin5=0
+.param vin0=-0.4750 vin1=0.4750 vin2=0 vin3=0 vin4=0 vin5=0
 + vin6=0 vin7=0 vin8=0 vin9=0 vin10=0 vin11=0
 .param code0=8 code1=8 code2=8 code3=8 code4=8 code5=8
 + code6=8 code7=8 code8=8 code9=8 code10=8 code11=8

@@ -235,6 +235,20 @@ Converter waveforms without names
 
 1.5 Whole converter
 -------------------
+Residue coverage at ss_cold
+   The residue, convert and loop benches of the CI run stopped at ss_cold and ff_hot with 'bank A: no decision
+   +0'. Two conversions (-0.46 and +0.485 V) give each bank only six residues, and at those corners none of
+   bank A's was decided 0. Two conversions cannot place a residue decided 0 in each bank at every corner, and
+   the gain fit does not need one, so the check now asks for both ends of the range and both outer decisions.
+   The inputs are now -0.475 and +0.475 V, which meet that for residue gains within 1.5 % of 2, offsets within
+   20 mV and thresholds within 30 mV of +/-125 mV on the ideal transfer.
+
+Lost held-code run in convert
+   The convert bench runs the converter and the held-code fixture from two threads in one folder, and each
+   wrote .spiceinit as it started. The fixture read it half written, found no source path and stopped on
+   'could not find include file spice/mdac.sp'. The file is now written to a scratch name and renamed over the
+   old one.
+
 
 Eight DC inputs: 2 LSB at ss_cold
    The convert bench on commit f629972 read code 143 for the centre of code 145 at ss_cold. A run of that one
@@ -263,6 +277,12 @@ Eight DC inputs after power-up: every code 2 LSB high
    is right. The reset code has no offset removal, so function_typical reads 2 LSB. The offset came with the
    extracted core and the new comparator, which went in together, and its source is not found yet. A run of
    the schematic core (``signoff sim ... --schematic``) would separate the two.
+
+Residue gain of the converter against the fixture
+   The power_up runs of the CI run (reset code 8, tt) give the converter's own residue gains when fitted from
+   its VO at the sampling instants: +0.038 % for bank A and +0.010 % for bank B, with offsets of -3.7 and
+   -3.3 mV. The fixture read +0.054 and -0.007 % at code 8, so the two agree within 0.02 %. The thresholds that
+   the converter brackets are +123.7 to +125.8 mV and -126.9 to -119.1 mV.
 
 2. Corner crossings
 ===================

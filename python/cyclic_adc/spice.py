@@ -13,6 +13,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -42,12 +43,16 @@ def environment():
 
 
 def write_spiceinit(folder):
+    """Writes .spiceinit by renaming a finished copy over it. Runs started from
+    two threads in one folder then never read it half written."""
     path = os.path.join(folder, ".spiceinit")
-    with open(path, "w") as handle:
+    scratch = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(scratch, "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         handle.write(f"setcs sourcepath = ( $sourcepath {kit_dir()}/models {ROOT} )\n")
         for name in OSDI:
             handle.write(f"osdi {kit_dir()}/osdi/{name}.osdi\n")
+    os.replace(scratch, path)
     return path
 
 

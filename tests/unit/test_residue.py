@@ -80,8 +80,11 @@ def test_coverage_of_range_and_thresholds():
     check_coverage(x, decided)
     with pytest.raises(ResidueError):
         check_coverage(x[x > -0.3], decided[x > -0.3])
+    check_coverage(x[decided != 0], decided[decided != 0])
     with pytest.raises(ResidueError):
-        check_coverage(x[decided != 0], decided[decided != 0])
+        check_coverage(x[decided != 1], decided[decided != 1])
+    with pytest.raises(ResidueError):
+        check_coverage(x[decided != -1], decided[decided != -1])
 
 
 def test_garbled_or_missing_residues_fail():

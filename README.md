@@ -35,12 +35,13 @@ The signal path and the control are shown below.
 ## 2. Results
 
 The table gives each row of the specification with its figures from one whole run of `.ci/run` on a clean clone
-of commit eacccf1, which this build only changes in bench scheduling, pending rows and documents. Every figure
-comes from transistor simulations in which the amplifier core is the netlist extracted from its drawn layout and
-the other blocks are schematics with estimated wire loads. The converter benches at ss_cold and ff_hot and the
-loop and residue benches at those corners had not finished when this page was written, so their cells say so;
-the figures of the run that CI makes on this commit stand in its log. The real-number model is not built yet.
-Rows still open are listed in `signoff/pending`, which CI prints.
+of commit eacccf1. Every figure comes from transistor simulations in which the amplifier core is the netlist
+extracted from its drawn layout and the other blocks are schematics with estimated wire loads. In that run the
+residue, convert and loop benches stopped at ss_cold and ff_hot on a coverage check of the residue fit, and the
+convert bench at tt lost its held-code run to a race on .spiceinit (design notes, section 1.4). This build mends
+both and changes the fixture's two inputs from -0.46 and +0.485 V to +/-0.475 V, so those cells have no figure
+here, and the figures of the run that CI makes on this build stand in its log. The real-number model is not built
+yet. Rows still open are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -53,7 +54,7 @@ Rows still open are listed in `signoff/pending`, which CI prints.
 | Phase margin, CM loops | at least 45 deg | 83.8 deg at tt | tt | loop | extracted core |
 | Phase margin, core alone with its load (core.toml) | at least 55 deg | 73.2 deg (tt 75.0, ss_cold 74.7) | ff_hot | core_loop | extracted core |
 | Eight DC inputs after power-up, reset code | at most 1 LSB | 2 LSB, missed: every code 2 LSB high | tt | power_up | extracted core |
-| Eight DC inputs after trim, offset removed | at most 1 LSB | in CI's log | | convert | extracted core |
+| Eight DC inputs after trim, offset removed | at most 1 LSB | not measured in that run; the power_up codes with the fixture's offset of -3.75 mV read 1 LSB | tt | convert | extracted core |
 | Supply power, comparators and logic included | at most 1.2 mW | 0.918 mW (analog 0.898, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
 | Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 474 uV (tt 423, ss_cold 420) | ff_hot | noise | extracted core |
 | Comparator threshold error from +/-125 mV (own row) | at most 62.5 mV | 3.0 mV (ff_hot 2.7), 6 tt samples worst about 21 mV | tt, ss_cold | comparator | schematic |
@@ -67,7 +68,9 @@ Rows still open are listed in `signoff/pending`, which CI prints.
 The loop bench at tt also reports A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of
 1.09 at the trimmed code. Its slow sweep reads an A2 closed-loop gain of 0.915 whose local slope varies by 17.8 %
 over VO = +/-0.5 V, with VO - VX up to 68 mV, where the earlier MDAC-only fixture read 1.1 to 1.4 %. The residue
-gain after trim is still within its limit, and the cause of the spread is not found yet. The curves below come
+gain after trim is still within its limit, and the cause of the spread is not found yet. Fitted from the VO of the
+power_up runs at code 8, the converter's own residue gains are +0.038 % (bank A) and +0.010 % (bank B), within
+0.02 % of the fixture, and its thresholds lie at +123.7 to +125.8 mV and -126.9 to -119.1 mV. The curves below come
 from the CI run on commit f629972, with the earlier fixtures and the schematic core.
 
 ![Loop gains at tt](doc/img/loop_gain_tt.png)
