@@ -145,7 +145,8 @@ accepted. The table gives the failing case, its severity, the fix and the test o
      - major
      - The old fixture read bank B's gain from a second residue taken with a decision of +/-1, so the reference
        term was read as gain. With a decision of 0 on both residues the banks agree within 0.01 % at every code.
-       The new fit keeps the reference term apart.
+       The new fit takes each bank's gain from its own recirculated residues with the reference measured at
+       each residue.
      - ``residue`` bench: gain of each bank from the same conversions.
    * - F5
      - The trim span was +/-0.42 % at tt in steps of 0.041 to 0.069 %, too narrow for Ca/Cb and Cs/Cf mismatch
