@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # convert.py    Trim, then the whole converter on eight DC inputs
 # ------------------------------------------------------------------------------
-import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,13 +10,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from cyclic_adc import LSB, spice                                          # noqa: E402
 from cyclic_adc.converter import report, run_converter                    # noqa: E402
-from cyclic_adc.residue import (TESTER_CODES, ResidueError, residue_gain,  # noqa: E402
-                                run_fixtures, tester_data, thresholds)
+from cyclic_adc.residue import (ResidueError, at_trim_conditions, residue_gain,  # noqa: E402
+                                run_fixtures, tester_job, thresholds, trim_from)
 from cyclic_adc.transfer import dc_inputs, lsb_error                      # noqa: E402
-from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
-
-TRIM_VDD = 1.2
-TRIM_TEMP = 27.0
+from cyclic_adc.trim import TrimError                                      # noqa: E402
 
 
 def main():
@@ -26,15 +22,11 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
 
     # trim on the tester codes at 1.2 V and 27 C
-    tester_run = run_fixtures([("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES,
-                                TRIM_VDD)], folder, netlist)[0]
-    tester = tester_data(tester_run.gains)
-    with open(os.path.join(folder, "tester.json"), "w") as handle:
-        json.dump(tester, handle, indent=1)
-    result = trim(ModelTester.from_dict(tester))
+    tester_run = run_fixtures([tester_job(header)], folder, netlist)[0]
+    result = trim_from(tester_run, folder)
 
     # converter and residue fixture side by side at the corner with the code held
-    at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
+    at_trim = at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"]))
     with ThreadPoolExecutor(max_workers=2) as pool:
         converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, runs=4,
                                  supply=supply)

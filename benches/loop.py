@@ -13,18 +13,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.loop import LoopError, double_injection, gain_at, phase_margin   # noqa: E402
 from cyclic_adc.netlist import NetlistError                                # noqa: E402
-from cyclic_adc.residue import TESTER_CODES, ResidueError, run_fixtures, tester_data   # noqa: E402
+from cyclic_adc.residue import ResidueError, run_fixtures, tester_job, trim_from   # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists, read_columns,  # noqa: E402
                               require_op, steady_state)
-from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
+from cyclic_adc.trim import TrimError                                      # noqa: E402
 
 LOW_HZ = 10e3
 STEP_V = 0.5e-3
 SWEEP_RANGE_V = 0.5
 SWEEP_BINS = 10
 RAMP_S = (400e-9, 1400e-9)       # reference ramp of amplify_sweep.sp
-TRIM_VDD = 1.2
-TRIM_TEMP = 27.0
 
 
 def loop_gain(folder, name, injected):
@@ -62,9 +60,7 @@ def sweep_figures(folder, files):
 
 def trimmed_code(header, netlist, folder):
     """The code that the trim picks from the tester codes at 1.2 V and 27 C."""
-    run = run_fixtures([("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)],
-                       folder, netlist)[0]
-    return trim(ModelTester.from_dict(tester_data(run.gains))).code
+    return trim_from(run_fixtures([tester_job(header)], folder, netlist)[0]).code
 
 
 def margins(code, held, header, folder, includes):

@@ -2,47 +2,39 @@
 # ------------------------------------------------------------------------------
 # residue.py    Trim at 1.2 V and 27 C, residue gain at the corner
 # ------------------------------------------------------------------------------
-import json
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
-from cyclic_adc.residue import (TESTER_CODES, ResidueError, draw_spread,   # noqa: E402
-                                run_fixtures, tester_data)
-from cyclic_adc.trim import ModelTester, TrimError, trim                   # noqa: E402
-
-TRIM_VDD = 1.2
-TRIM_TEMP = 27.0
+from cyclic_adc.residue import (TESTER_CODES, ResidueError, at_trim_conditions,  # noqa: E402
+                                draw_spread, run_fixtures, tester_job, trim_from)
+from cyclic_adc.trim import TrimError                                      # noqa: E402
 
 
 def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
     supply = float(os.environ["SIGNOFF_VDD"])
-    at_trim = supply == TRIM_VDD and float(os.environ["SIGNOFF_TEMP"]) == TRIM_TEMP
-    sample = "_mismatch" in header
+    at_trim = at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"]))
 
     # Every mismatch sample re-trims on the macro fixture, about 30 CPU-minutes
     # a run at reltol 1e-4, and the 18 samples do not fit in CI's time. A
     # sample run stops here and says so, and its row stays open.
-    if sample:
+    if "_mismatch" in header:
         raise spice.BenchError("mismatch samples of the macro fixture are not run: each re-trims at about "
                                "30 CPU-minutes, 18 samples in all, beyond CI's time")
 
     # tester codes at trim conditions, and at the corner beside them
-    runs = [("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)]
-    if not (at_trim or sample):
+    runs = [tester_job(header)]
+    if not at_trim:
         runs.append(("corner", header, TESTER_CODES, supply))
     done = run_fixtures(runs, folder, netlist)
-    tester = tester_data(done[0].gains)
-    with open(os.path.join(folder, "tester.json"), "w") as handle:
-        json.dump(tester, handle, indent=1)
-    result = trim(ModelTester.from_dict(tester))
+    result = trim_from(done[0], folder)
 
     # the corner with the code held
-    at_corner = dict(done[0].gains) if at_trim else (dict(done[1].gains) if len(done) > 1 else {})
+    at_corner = dict(done[-1].gains)
     if result.code not in at_corner:
         held = run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
         done += held
@@ -52,10 +44,9 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"trim_gain = {result.gain:.6f}")
     print(f"gain_error_pct = {abs(corner.error_pct()):.4f}")
-    if not sample:
-        print(f"gain_error_untrimmed_pct = {abs(at_corner[RESET_CODE].error_pct()):.4f}")
-        print(f"gain_error_code0_pct = {at_corner[0].error_pct():.4f}")
-        print(f"gain_error_code15_pct = {at_corner[15].error_pct():.4f}")
+    print(f"gain_error_untrimmed_pct = {abs(at_corner[RESET_CODE].error_pct()):.4f}")
+    print(f"gain_error_code0_pct = {at_corner[0].error_pct():.4f}")
+    print(f"gain_error_code15_pct = {at_corner[15].error_pct():.4f}")
     print(f"gain_a_trimmed = {corner.gain_a:.6f}")
     print(f"gain_b_trimmed = {corner.gain_b:.6f}")
     print(f"offset_a_mv = {corner.offset_a_v * 1e3:.4f}")

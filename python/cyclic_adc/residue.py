@@ -11,12 +11,14 @@ from a least-squares line through the pairs (V(k), V(k+1) + D(k+1) VREF) of
 every recirculated residue (k >= 1), with the decisions that the comparators
 made. The first residue (k = 0) gives the mid-scale offset at the input.
 """
+import json
 import os
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import VREF, spice
+from .trim import ModelTester, trim
 
 CYCLES = 8                       # residues V(0) to V(7) of a conversion
 PERIOD_S = 100e-9
@@ -347,6 +349,28 @@ def run_fixtures(runs, folder, netlist):
             results[index], jobs[index] = figures, job
     return [read_fixture(job, figures, codes, supply)
             for job, figures, (_, _, codes, supply) in zip(jobs, results, runs)]
+
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+
+
+def tester_job(header):
+    """Fixture run of the tester codes at the corner's process, 1.2 V and 27 C."""
+    return ("tester", spice.header_at(header, vdd=TRIM_VDD, temp=TRIM_TEMP), TESTER_CODES, TRIM_VDD)
+
+
+def at_trim_conditions(supply, temp):
+    return supply == TRIM_VDD and temp == TRIM_TEMP
+
+
+def trim_from(run, folder=None):
+    """The trim on a tester run's gains; its tester data go to folder/tester.json when a folder is given."""
+    tester = tester_data(run.gains)
+    if folder is not None:
+        with open(os.path.join(folder, "tester.json"), "w") as handle:
+            json.dump(tester, handle, indent=1)
+    return trim(ModelTester.from_dict(tester))
 
 
 def tester_data(gains):
