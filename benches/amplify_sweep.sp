@@ -27,8 +27,10 @@ rrn    rns   vrefn 50
 ccm    vcm   0 20p
 crp    vrefp 0 20p
 crn    vrefn 0 20p
+* IREF arrives over 1 pF of pin and line capacitance
 vref_sup iref_s 0 {vdd}
 iref   iref_s iref 10u
+ciref  iref   0    1p
 vinp   ips   0 pwl(0 {vcm + 0.15*dsign} 150n {vcm + 0.15*dsign} 151n {vcm})
 vinn   ins   0 pwl(0 {vcm - 0.15*dsign} 150n {vcm - 0.15*dsign} 151n {vcm})
 rinp   ips   vinp 100

@@ -31,8 +31,10 @@ rrn    vrn_s   vrefn  50
 ccm    vcm     0  20p
 crp    vrefp   0  20p
 crn    vrefn   0  20p
+* IREF arrives over 1 pF of pin and line capacitance
 vref_sup iref_s 0 pwl(0 0 {tramp} {vdd})
 iref   iref_s  iref   10u
+ciref  iref    0      1p
 
 * inputs through 100 ohm per side
 rinp   vinp_s  vinp   100

@@ -16,6 +16,12 @@ from cyclic_adc.transfer import dc_inputs, lsb_error                      # noqa
 from cyclic_adc.trim import TrimError                                      # noqa: E402
 
 
+# The supply ramps in 200 ns as in the residue fixture, because power-up is
+# power_up's subject, and two converters of four inputs take less CPU than four
+# of two, each run spending 1.1 us before its first sample.
+RAMP_S = 200e-9
+
+
 def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
@@ -28,8 +34,8 @@ def main():
     # converter and residue fixture side by side at the corner with the code held
     at_trim = at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"]))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, runs=4,
-                                 supply=supply)
+        converting = pool.submit(run_converter, "convert", folder, header, netlist, result.code, runs=2,
+                                 ramp_s=RAMP_S, supply=supply)
         if at_trim and result.code in tester_run.gains:
             fixture = tester_run.gains[result.code]
         else:

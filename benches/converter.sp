@@ -11,11 +11,13 @@
 .param tramp=1u vin0=-0.4482 vin1=-0.3193 vin2=-0.1904 vin3=-0.0615
 + vin4=0.0674 vin5=0.1963 vin6=0.3252 vin7=0.4502
 + trim0=0 trim1=0 trim2=0 trim3=1
-.param nconv=8 vcm={vdd/2} tclk=1.2u trst=1.53u tsamp0=1.9005u
+.param nconv=8 vcm={vdd/2}
+.param tclk={tramp + 200n} trst={tclk + 330n} tsamp0={tclk + 700.5n}
 .param vsupply={vdd}
 .csparam vsupply={vsupply}
 .csparam nconv={nconv}
 .csparam tstop={tsamp0 + nconv*1u}
+.csparam tpower_from={tsamp0 - 300n}
 .csparam tpower={tsamp0 - 300n + nconv*1u}
 .param reltol_tran=5e-4
 .csparam reltol_tran={reltol_tran}
@@ -32,8 +34,10 @@ rrn   vrn_s  vrefn 50
 ccm   vcm    0 20p
 crp   vrefp  0 20p
 crn   vrefn  0 20p
+* IREF arrives over 1 pF of pin and line capacitance
 vref_sup iref_s 0 {vdd}
 iref  iref_s iref 10u
+ciref iref   0    1p
 
 * inputs through 100 ohm per side, stepped 20 ns after each sampling edge
 .param tstep={tsamp0+20n}
@@ -89,7 +93,7 @@ option method=gear reltol=$&reltol_tran
 tran 0.5n $&tstop 0 2n uic
 
 * supply power over whole conversions, from the first tracking cycle
-meas tran supply_avg avg vdd#branch from=1.6005u to=$&tpower
+meas tran supply_avg avg vdd#branch from=$&tpower_from to=$&tpower
 let power_analog_mw = -supply_avg * vsupply * 1e3
 echo "power_analog_mw = $&power_analog_mw"
 

@@ -36,8 +36,10 @@ VINN   ins     0  {vcm - vin/2}
 RINP   ips     vinp   100
 RINN   ins     vinn   100
 
+* IREF arrives over 1 pF of pin and line capacitance
 VIRS   irs     0  {vdd}
 IREF   irs     iref   10u
+CIREF  iref    0      1p
 
 VT0    trim0   0  {bit0*vdd}
 VT1    trim1   0  {bit1*vdd}

@@ -34,8 +34,10 @@ VINN   ins     0  PWL(0 0 {tramp} {vcm - vin/2})
 RINP   ips     vinp   100
 RINN   ins     vinn   100
 
+* IREF arrives over 1 pF of pin and line capacitance
 VIRS   irs     0  PWL(0 0 {tramp} {vdd})
 IREF   irs     iref   PWL(0 0 {tramp} 10u)
+CIREF  iref    0      1p
 
 * trim pins
 VT0    trim0   0  PWL(0 0 {tramp} {bit0*vdd})

@@ -23,6 +23,10 @@ STEP_V = 0.5e-3
 SWEEP_RANGE_V = 0.5
 SWEEP_BINS = 10
 RAMP_S = (400e-9, 1400e-9)       # reference ramp of amplify_sweep.sp
+# The reference ramps 10 % past the range, so that VO passes +/-0.5 V even
+# where the reference term or the offset falls short of it (ff_hot read VO
+# from -0.490 to +0.473 V with a 0.5 V ramp).
+REF_PEAK_V = 1.1 * SWEEP_RANGE_V
 
 
 def loop_gain(folder, name, injected):
@@ -110,7 +114,7 @@ def main():
              for key in ("margin", "buffer_margin", "cm_margin")}
 
     files = []
-    for dsign, (start, stop) in ((+1, (0.5, 0.0)), (-1, (0.0, 0.5))):
+    for dsign, (start, stop) in ((+1, (REF_PEAK_V, 0.0)), (-1, (0.0, REF_PEAK_V))):
         name = f"sweep_{'low' if dsign > 0 else 'high'}"
         figures = spice.run(name, spice.read(os.path.join(spice.ROOT, "benches", "amplify_sweep.sp")), folder,
                             header, netlist, includes=("spice/mdac.sp", includes[1]),

@@ -47,8 +47,10 @@ rrn   vrn_s  vrefn 50
 ccm   vcm    0 20p
 crp   vrefp  0 20p
 crn   vrefn  0 20p
+* IREF arrives over 1 pF of pin and line capacitance
 vref_sup iref_s 0 {vdd}
 iref  iref_s iref 10u
+ciref iref   0    1p
 
 * ------------------------------------------------------------------------------
 * Input, stepped 20 ns after each sampling edge

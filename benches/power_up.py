@@ -14,7 +14,7 @@ from cyclic_adc.transfer import DC_CODES                                  # noqa
 
 def main():
     header, netlist, folder = spice.environment()
-    run = run_converter("power_up", folder, spice.read(header), netlist, RESET_CODE, runs=4)
+    run = run_converter("power_up", folder, spice.read(header), netlist, RESET_CODE, runs=2)
     logic_mw = logic_power_uw() / 1000
     report(run.codes, run.codes - DC_CODES, run.reversals, run.repeated)
     print(f"power_analog_mw = {run.power_mw:.4f}")

@@ -105,6 +105,41 @@ LVS with estimated loads
    LVS refused the schematic while the cparasitic wire estimates were in amp_core. They were removed once the
    layout matched, because the extraction carries the real loads.
 
+Residue offset of -3.5 mV from the drawn core
+   The power_up bench read every code 2 LSB high once the core was extracted. The mdac_residue fixture at tt,
+   code 8, gave residue offsets of -3.28 and -3.76 mV (banks A and B) on the extracted core against +0.03 mV on
+   the schematic, and the same extraction with each coupling capacitor replaced by the mean of itself and its
+   p/n mirror gave +0.10 and +0.11 mV. The channel ordered trunks by name, so the two halves of each pair had
+   different neighbours: inp saw 4.18 fF to sn2 where inn saw 0.77 fF to sp2, and rst_b, which swings the
+   whole supply at the reset release, coupled 0.9 fF more into inn than into inp. Each pair now runs on
+   neighbouring trunks between vss shields over one span, the summing pairs sit at the channel edges, and the
+   blocks that hold pair nets are drawn as mirror images with mirrored drops. The couplings of inp/inn and
+   sp2/sn2 now match within 0.09 fF, the offsets read -0.044 and -0.055 mV, and the core grew from 385 by 68
+   to 399 by 76 um.
+
+Noise 546 uV at ff_hot with the symmetric layout, first attempt
+   The noise bench at ff_hot (125 C) read 474 uV on the earlier layout and 546 uV on the symmetric one, both
+   with 1 pF on IREF, against a limit of 500 uV. The whole rise is below 1 MHz: integrated to 1 MHz the
+   amplify-phase noise on the tracking bank is 604 uV against 405 uV, while above it the two spectra agree
+   within 4 %. Every OTA device's share rose about threefold in power. In the steady state that the bench
+   holds, the output common mode in bank A's amplify phase sits 77 mV above VCM (1.32 V supply) and the
+   summing nodes 50 mV above it, against 50 and 20 mV on the earlier layout, so the P+ junctions of the reset
+   PMOS, whose wells sit on VCM, are forward biased further. Their conductance sets where the floating summing
+   nodes stop following the capacitive feedback at low frequency, below which OTA flicker noise reaches VO
+   with a higher gain. The bench integrates from 1 kHz although the summing nodes are reset every 100 ns,
+   which overstates this part, but its method stays as it is. The cause of the larger common-mode step in the
+   symmetric layout is not found, and the row is open.
+
+Offset layout iterations
+   While the pairs were made symmetric, the upper trunk of a pair picked up about 0.4 fF more from crossing
+   nets because its drops were longer, the bottom gate bar's drop of A1's pair crossed the row so inn took
+   about 0.9 fF more of the tail, a single reset gate across a pair faced vcm tracks on one side, and a tie in
+   rounding capacitor tabs to the grid broke the mirror of Ca and Cb. The drops of a pair now run on to its
+   farther trunk and reach as far as the farther terminal, gates across a pair are drawn as two mirrored
+   halves, and ties round toward the group's axis. Centring the M2 tracks in every row broke M2 spacing in the
+   0.3 um fingers, and a centred track off the 5 nm grid broke via enclosures, so tracks are centred only in
+   rows with two gate bars and snapped to the grid.
+
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------
 
@@ -233,6 +268,29 @@ Converter waveforms without names
    ngspice wrote the converter's waves without vector names and with a scale column each, so the fit read
    nothing. The write now sets wr_singlescale and wr_vecnames.
 
+Loop sweep short of the range at ff_hot
+   The loop bench of the CI run on commit ebd92de stopped at ff_hot because its slow sweep, which ramps the
+   reference difference to 0.5 V, moved VO only from -0.490 to +0.473 V, short of the 95 % of +/-0.5 V that
+   the gain spread is read over. The reference term and the offset both take a few percent there. The ramp
+   now runs to 0.55 V, and the same bench at ff_hot (schematic blocks, earlier core layout) reads margins of
+   70.9, 89.8 and 87.1 deg.
+
+Timestep too small at node iref
+   The comparator bench stopped at the ff_wcs crossing (ff, 1.32 V, 125 C, wcs passives) 0.35 ns after its
+   first clock edge with trouble at node iref, at both step ceilings. The bench's IREF was an ideal current
+   source into the bias diode, whose node carried only 10 fF of wire load, and the comparators' preamplifier
+   tails mirror from that node. Every bench now gives IREF 1 pF of pin and line capacitance, and the same run
+   reads thresholds within 3.3 mV and a decision time of 0.63 ns. In the macro fixture the capacitor let two
+   short runs through that had stopped at reltol 5e-4 (0.40 us) and 1e-3 (0.096 us), but a six-conversion
+   run at 1e-3 still stopped at 5.6 us with trouble at node vcm. The fixtures therefore stay at 1e-4.
+
+Start of the convert bench
+   The convert bench spent 1.9 us of each converter run before its first sample, behind a 1 us supply ramp.
+   Power-up is the subject of the power_up bench alone, so convert now ramps in 200 ns, as the residue
+   fixture does, and shares its eight inputs between two converters instead of four. The clock, reset and
+   sampling times follow the ramp, and the VALID pulses are checked against the first sampling time that the
+   run prints. power_up keeps its 1 us ramp and also runs two converters.
+
 1.5 Whole converter
 -------------------
 Residue coverage at ss_cold
@@ -338,7 +396,45 @@ crossings with the circuit of this build, and every run kept the order of the ed
      - 18.9
      - kept
 
-The comparator, loop and residue benches were not run at the crossings in this build. Their macro fixtures
-cost about 100 to 200 CPU-s per simulated microsecond, and the CPU went to the sign-off corners. They stay
-open as the crossings item in signoff/pending.
+The comparator bench was run at the six crossings with ``make crossings`` (``tools/crossings.py comparator``),
+schematic blocks. At ff_wcs it stopped on a timestep too small at node iref (section 1.4). The bench then gained
+1 pF on IREF, and that crossing was run again with it; the other five ran before the change. Every crossing
+meets both comparator rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Threshold error (mV)
+     - Kick (mV)
+     - Decision time (ns)
+   * - ss, 1.32 V, -40 C
+     - 3.00
+     - 10.9
+     - 0.89
+   * - ff, 1.08 V, 125 C
+     - 3.08
+     - 6.0
+     - 0.88
+   * - ss, 1.08 V, 125 C
+     - 3.00
+     - 7.0
+     - 1.50
+   * - ff, 1.32 V, -40 C
+     - 2.93
+     - 9.2
+     - 0.56
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 3.00
+     - 10.1
+     - 1.43
+   * - ff, 1.32 V, 125 C, wcs passives (1 pF on IREF)
+     - 3.33
+     - 6.5
+     - 0.63
+
+The loop and residue benches were not run at the crossings in this build. Their macro fixtures cost about 200
+CPU-s per simulated microsecond at reltol 1e-4, and the CPU went to the sign-off corners and the drawn core.
+They stay open as the crossings item in signoff/pending.
 

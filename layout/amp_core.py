@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # amp_core.py    Layout of the amplifier core in gdstk
 # ------------------------------------------------------------------------------
+import math
 import sys
 
 import gdstk
@@ -89,6 +90,14 @@ for name, a, b, size in RESETS:
     (wn, fn), (wp, fp) = TG_SIZES[size]
     MOS[name + "_n"] = ("n", wn, 0.13, fn, a, "rst", b, "vss")
     MOS[name + "_p"] = ("p", wp, 0.13, fp, a, "rst_b", b, "vcm")
+    # A gate across a pair is drawn as two parallel halves with drain and source
+    # exchanged. Side by side (the second reflected when it has one finger)
+    # they are their own mirror image, tracks included.
+    if b != "vcm":
+        for side, gate, bulk, w, fingers in (("n", "rst", "vss", wn, fn), ("p", "rst_b", "vcm", wp, fp)):
+            half = max(1, fingers // 2)
+            MOS[f"{name}_{side}"] = (side, w / 2, 0.13, half, a, gate, b, bulk)
+            MOS[f"{name}_{side}x"] = (side, w / 2, 0.13, half, b, gate, a, bulk)
 
 # CMFB, one per amplifier: outputs, control node
 CMFB = {"c1": ("vop", "von", "cmc1"), "c2": ("vxp", "vxn", "cmc2")}
@@ -143,39 +152,71 @@ MATCHED = {
 # Floorplan
 # ------------------------------------------------------------------------------
 # Blocks sit in two lines on either side of one routing channel, each block in
-# its own guard ring. Names are MOS entries or matched groups.
+# its own guard ring. Names are MOS entries or matched groups, and a leading ~
+# draws a row reflected. Every block that holds a pair net is its own mirror
+# image with the halves exchanged, so that its drops can be placed in pairs.
+
+RESET_WELL = "vcm"
+RESET_ROWS = {   # NMOS, PMOS
+    "inp": (["rip_n", "rdi_n", "~rdi_nx", "~rin_n"], ["rip_p", "rdi_p", "~rdi_px", "~rin_p"]),
+    "sp2": (["rsp_n", "rds_n", "~rds_nx", "~rsn_n"], ["rsp_p", "rds_p", "rds_px", "~rsn_p"]),
+    "out": (["rop_n", "rxp_n", "rdo_n", "rdx_n", "~rdx_nx", "~rdo_nx", "~rxn_n", "~ron_n"],
+            ["rop_p", "rxp_p", "rdo_p", "rdx_p", "rdx_px", "rdo_px", "~rxn_p", "~ron_p"]),
+}
+CMFB_PAIRED = ["t1a", "t1d", "t2a", "t2d", "~t2e", "~t2b", "~t1e", "~t1b"]
+CMFB_SINGLE = ["ia", "ib", "t1c", "t1f", "t2c", "t2f"]
+CMFB_CAPS = ["csp", "c1p", "c2p", "c2n", "c1n", "csn"]
+
+
+def cmfb_rows(unit, names, side):
+    return [("~" if name[0] == "~" else "") + f"{unit}_{name.lstrip('~')}{side}" for name in names]
+
 
 ABOVE = [
     ("cap", ["cap", "cbn", "cbp", "can"]),
-    ("p", "vcm", [name + "_p" for name, *_ in RESETS]),
+    ("n", "vss", ["a2_pair"]),
+    ("n", "vss", RESET_ROWS["sp2"][0]),
+    ("p", RESET_WELL, RESET_ROWS["sp2"][1]),
+    ("p", RESET_WELL, RESET_ROWS["out"][1]),
     ("p", "vdd", ["a2_mirror"]),
-    ("p", "vdd", ["a1_mirror", "a1_m9", "a1_m10", "rl", "ro"]),
+    ("p", "vdd", ["a1_m9", "a1_mirror", "~a1_m10"]),
+    ("p", "vdd", ["rl", "ro"]),
     ("cap", ["cr"]),
-    ("cap", ["c1_csp", "c1_csn", "c1_c1p", "c1_c2p", "c1_c2n", "c1_c1n"]),
-    ("p", "vdd", [f"c1_i{p}p" for p in "ab"] + [f"c1_{name}p" for name, *_ in CMFB_TG]),
-    ("cap", ["c2_csp", "c2_csn", "c2_c1p", "c2_c2p", "c2_c2n", "c2_c1n"]),
-    ("p", "vdd", [f"c2_i{p}p" for p in "ab"] + [f"c2_{name}p" for name, *_ in CMFB_TG]),
+    ("cap", [f"c1_{name}" for name in CMFB_CAPS]),
+    ("p", "vdd", cmfb_rows("c1", CMFB_PAIRED, "p")),
+    ("p", "vdd", cmfb_rows("c1", CMFB_SINGLE, "p")),
+    ("cap", [f"c2_{name}" for name in CMFB_CAPS]),
+    ("p", "vdd", cmfb_rows("c2", CMFB_PAIRED, "p")),
+    ("p", "vdd", cmfb_rows("c2", CMFB_SINGLE, "p")),
     ("p", "vdd", [f"a1_i{bit}p" for bit in range(4)]),
 ]
 BELOW = [
-    ("n", "vss", ["a2_pair"]),
-    ("n", "vss", ["a1_pair", "a1_ma1", "a1_ma2"]),
-    ("n", "vss", [name + "_n" for name, *_ in RESETS]),
+    ("n", "vss", ["a1_ma1", "a1_pair", "~a1_ma2"]),
+    ("n", "vss", RESET_ROWS["inp"][0]),
+    ("p", RESET_WELL, RESET_ROWS["inp"][1]),
+    ("n", "vss", RESET_ROWS["out"][0]),
     ("n", "vss", ["a2_mb", "a2_mt", "rt"]),
-    ("n", "vss", ["a2_m7", "a2_m8"]),
-    ("n", "vss", ["a1_m11", "a1_m12", "a1_m13", "a1_m14", "a1_m7", "a1_m8"]),
+    ("n", "vss", ["a2_m7", "~a2_m8"]),
+    ("n", "vss", ["a1_m11", "a1_m13", "a1_m7", "~a1_m8", "~a1_m14", "~a1_m12"]),
     ("n", "vss", ["a1_mb", "a1_mtm", "a1_mta", "a1_mu0", "a1_mu1", "a1_mu2", "a1_mu3"]
      + [f"a1_s{bit}{side}" for bit in range(4) for side in "ma"] + [f"a1_i{bit}n" for bit in range(4)]),
     ("n", "vss", ["ri", "rs", "mbv", "rc1", "rc2"]),
-    ("n", "vss", [f"c1_i{p}n" for p in "ab"] + [f"c1_{name}n" for name, *_ in CMFB_TG]),
-    ("n", "vss", [f"c2_i{p}n" for p in "ab"] + [f"c2_{name}n" for name, *_ in CMFB_TG]),
+    ("n", "vss", cmfb_rows("c1", CMFB_PAIRED, "n")),
+    ("n", "vss", cmfb_rows("c1", CMFB_SINGLE, "n")),
+    ("n", "vss", cmfb_rows("c2", CMFB_PAIRED, "n")),
+    ("n", "vss", cmfb_rows("c2", CMFB_SINGLE, "n")),
 ]
 
-# Summing nodes set the feedback factors, so their blocks sit together at the
-# left end and their trunks keep clear of the others. Output trunks get some
-# room too, because their wiring load sets the loop's crossover.
+# Channel order, from the lower line up. Each differential pair runs on two
+# neighbouring trunks between vss shields, so that both halves have the same
+# neighbours. The summing pairs sit at the edge next to their own blocks to keep
+# their drops short: inp and inn below, sp2 and sn2 above.
+PAIRS = [("inp", "inn"), ("vop", "von"), ("vxp", "vxn"), ("a1_d1", "a1_d2"), ("a1_e1", "a1_e2"),
+         ("a2_d1", "a2_d2")] + [(f"{unit}_r{k}p", f"{unit}_r{k}n") for unit in CMFB for k in "12"] + \
+        [("sp2", "sn2")]
 SUMMING = ("inp", "inn", "sp2", "sn2")
 OUTPUTS = ("vop", "von", "vxp", "vxn")
+MIRROR = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
@@ -201,6 +242,7 @@ X_PITCH = 0.42                           # vertical wires
 Y_PITCH = 0.44                           # channel trunks
 SUMMING_GAP = 1.2                        # extra space around a summing-node trunk
 OUTPUT_GAP = 0.8                         # and around an output trunk
+SHIELD_OVERHANG = 1.0                    # shield past the trunks beside it
 LANDING_MARGIN = 0.15                    # via landing from the end of a bar
 
 cell = gdstk.Cell("amp_core")
@@ -242,10 +284,12 @@ def contacts_up(x, y0, y1):
 class Terminal:
     """A piece of one net that a vertical wire can land on: an M2 track or an M1 bar."""
 
-    def __init__(self, net, layer, y, x0, x1):
+    def __init__(self, net, layer, y, x0, x1, trunk=None):
         self.net, self.layer, self.y, self.x0, self.x1 = net, layer, y, x0, x1
+        self.trunk = trunk or net
         self.x = None
         self.avoid = None
+        self.reach = y                   # far end of its drop
 
     def span(self):
         return self.x0 + LANDING_MARGIN, self.x1 - LANDING_MARGIN
@@ -258,7 +302,7 @@ class Terminal:
 class FingerRow:
     """One Activ strip of fingers: gate nets per finger, S/D nets per strip."""
 
-    def __init__(self, name, kind, wf, length, gates, strips, dummies=()):
+    def __init__(self, name, kind, wf, length, gates, strips, dummies=(), reflected=False):
         self.name, self.kind, self.wf, self.length = name, kind, wf, length
         self.gates, self.strips, self.dummies = gates, strips, set(dummies)
         self.width_activ = 2 * STRIP_END + len(gates) * length + (len(gates) - 1) * STRIP_MID
@@ -274,7 +318,19 @@ class FingerRow:
                 raise ValueError(f"{name}: {len(nets)} strip nets do not fit fingers {wf} um wide")
             self.sbar_net = nets[0]
             self.track_nets = nets[1:]
-        terminals = 1 + (self.bottom_net is not None) + (self.sbar_net is not None) + len(self.track_nets)
+        # The halves of a pair take mirrored heights, so that the row turned
+        # upside down with its halves exchanged has its tracks in the same order.
+        halves = [net for net in self.track_nets if MIRROR.get(net) in self.track_nets]
+        firsts = [net for net in halves if self.track_nets.index(net) < self.track_nets.index(MIRROR[net])]
+        rest = [net for net in self.track_nets if net not in halves]
+        self.track_nets = firsts + rest + [MIRROR[net] for net in reversed(firsts)]
+        # track heights are kept from the unreflected row, so that mirrored rows match
+        if reflected:
+            self.gates, self.strips = gates[::-1], strips[::-1]
+            self.dummies = {len(gates) - 1 - index for index in self.dummies}
+        # a summing-node landing keeps a free wire on either side
+        landing_nets = [self.top_net, self.bottom_net, self.sbar_net] + self.track_nets
+        terminals = sum(1 + 2 * (net in SUMMING) for net in landing_nets if net is not None)
         self.width = max(self.width_activ, terminals * X_PITCH + 2 * LANDING_MARGIN)
         self.low = -BAR_HIGH if (self.bottom_net or self.sbar_net) else -GATE_EXT
         self.high = wf + BAR_HIGH
@@ -297,28 +353,36 @@ class FingerRow:
         bar_mid = (BAR_LOW + BAR_HIGH) / 2
 
         # gates
+        # A dummy is tied at both ends when the row has two gate bars, so that
+        # the bars see the same ties.
         top, bottom = [], []
+        tie_levels = [wf + bar_mid] + ([-bar_mid] if self.bottom_net else [])
         for index, net in enumerate(self.gates):
             gx = ox + self.gate_x(index)
             if index in self.dummies:
-                rect(GATPOLY, gx, y0 - GATE_EXT, gx + length, y0 + wf + BAR_HIGH)
-                square(CONT, gx + length / 2, y0 + wf + bar_mid, CONT_SIZE)
+                rect(GATPOLY, gx, y0 - (BAR_HIGH if self.bottom_net else GATE_EXT), gx + length,
+                     y0 + wf + BAR_HIGH)
                 side = 0 if index == 0 else len(self.strips) - 1
                 sx = ox + self.strip_x(side)
-                rect(METAL1, sx - STRIP_W / 2, y0, sx + STRIP_W / 2, y0 + wf + bar_mid + 0.12)
-                rect(METAL1, min(sx - STRIP_W / 2, gx + length / 2 - 0.13), y0 + wf + bar_mid - 0.12,
-                     max(sx + STRIP_W / 2, gx + length / 2 + 0.13), y0 + wf + bar_mid + 0.12)
+                for level in tie_levels:
+                    end = level + (0.12 if level > 0 else -0.12)
+                    square(CONT, gx + length / 2, y0 + level, CONT_SIZE)
+                    rect(METAL1, sx - STRIP_W / 2, y0 + wf / 2, sx + STRIP_W / 2, y0 + end)
+                    rect(METAL1, min(sx - STRIP_W / 2, gx + length / 2 - 0.13), y0 + level - 0.12,
+                         max(sx + STRIP_W / 2, gx + length / 2 + 0.13), y0 + level + 0.12)
             elif net == self.top_net:
                 rect(GATPOLY, gx, y0 - GATE_EXT, gx + length, y0 + wf + BAR_HIGH)
                 top.append(gx)
             else:
                 rect(GATPOLY, gx, y0 - BAR_HIGH, gx + length, y0 + wf + GATE_EXT)
                 bottom.append(gx)
+        # Both bars of a two-net row span every live gate, so that they are of
+        # one length.
         terminals = []
         for xs, yb, net in ((top, y0 + wf + bar_mid, self.top_net), (bottom, y0 - bar_mid, self.bottom_net)):
             if not xs:
                 continue
-            bx0, bx1 = min(xs), max(xs) + length
+            bx0, bx1 = min(top + bottom), max(top + bottom) + length
             if bx1 - bx0 < 0.30:
                 grow = (0.30 - (bx1 - bx0)) / 2
                 bx0, bx1 = bx0 - grow, bx1 + grow
@@ -331,7 +395,11 @@ class FingerRow:
             terminals.append(Terminal(net, METAL1, yb, mx0, mx1))
 
         # strips
-        tracks = {net: y0 + TRACK0 + index * TRACK_PITCH for index, net in enumerate(self.track_nets)}
+        # tracks of a row with two gate bars sit midway between them
+        first = TRACK0
+        if self.bottom_net:
+            first = snap(max(TRACK0, (strip_top - (len(self.track_nets) - 1) * TRACK_PITCH) / 2))
+        tracks = {net: y0 + first + index * TRACK_PITCH for index, net in enumerate(self.track_nets)}
         for index, net in enumerate(self.strips):
             sx = ox + self.strip_x(index)
             contacts_up(sx, y0 + 0.07, y0 + wf - 0.07)
@@ -350,10 +418,10 @@ class FingerRow:
         return terminals
 
 
-def single_row(name):
+def single_row(name, reflected):
     kind, w, length, fingers, drain, gate, source, _ = MOS[name]
     strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return FingerRow(name, kind, round(w / fingers, 4), length, [gate] * fingers, strips)
+    return FingerRow(name, kind, round(w / fingers, 4), length, [gate] * fingers, strips, reflected=reflected)
 
 
 def matched_row(name):
@@ -380,7 +448,9 @@ def matched_row(name):
 
 
 def make_row(name):
-    return matched_row(name) if name in MATCHED else single_row(name)
+    if name in MATCHED:
+        return matched_row(name)
+    return single_row(name.lstrip("~"), name.startswith("~"))
 
 
 # ------------------------------------------------------------------------------
@@ -447,7 +517,7 @@ class Capacitor:
         self.width = self.size + 1.2
         self.height = self.size + 1.2 + 2.3
 
-    def draw(self, x0, y_edge):
+    def draw(self, x0, y_edge, axis):
         size = self.size
         mx, my = x0 + 0.6, y_edge + 2.3 + 0.6
         rect(MIM, mx, my, mx + size, my + size)
@@ -461,7 +531,10 @@ class Capacitor:
         low, high = first - 0.42, first + count * 1.26 - 0.84 + 0.42
         rect(TOPMETAL1, mx + low, my + low, mx + high, my + high)
         # top-plate tab and its landing below the bottom plate
-        cx = snap(round((mx + size / 2) / X_PITCH) * X_PITCH)
+        # The tab goes to the grid wire nearest the centre, a tie toward the
+        # axis of the group, so that mirrored capacitors get mirrored tabs.
+        offset = mx + size / 2 - axis
+        cx = snap(axis + math.copysign(math.floor(abs(offset) / X_PITCH + 0.5 - 1e-6) * X_PITCH, offset))
         pad_y = my - 0.6 - 0.65 - 0.5
         rect(TOPMETAL1, cx - 0.82, pad_y - 0.63, cx + 0.82, my + low + 1.0)
         rect(METAL5, cx - 0.5, pad_y - 0.5, cx + 0.5, pad_y + 0.5)
@@ -477,20 +550,91 @@ class Capacitor:
 # Landings and channel
 # ------------------------------------------------------------------------------
 
-def allocate(terminals):
-    """Gives each terminal its own vertical wire on the X_PITCH grid inside its span."""
-    used = {round(terminal.x / X_PITCH) for terminal in terminals if terminal.x is not None}
-    for terminal in sorted((t for t in terminals if t.x is None), key=lambda t: t.x1 - t.x0):
+def mirror_pairs(terminals, axis, channel_y):
+    """Pairs each terminal with its mirror image about the axis, a copy standing
+    in for a terminal that is its own image. Returns None unless all are paired."""
+    mate = {}
+    for t in terminals:
+        if t in mate:
+            continue
+        for u in terminals:
+            if u is not t and u not in mate and u.net == MIRROR.get(t.net, t.net) and u.layer == t.layer \
+                    and abs(u.x0 + t.x1 - 2 * axis) < 0.01 and abs(u.x1 + t.x0 - 2 * axis) < 0.01:
+                mate[t], mate[u] = u, t
+                # Both drops reach as far from the channel as the farther of
+                # the two, so that they pass over the same ground.
+                t.reach = u.reach = max((t.y, u.y), key=lambda y: abs(y - channel_y))
+                break
+        else:
+            if MIRROR.get(t.net, t.net) != t.net or abs(t.x0 + t.x1 - 2 * axis) > 0.01:
+                return None
+            copy = Terminal(t.net, t.layer, t.y, t.x0, t.x1, t.trunk)
+            copy.avoid = t.avoid
+            mate[t], mate[copy] = copy, t
+    return mate
+
+
+def allocate(terminals, used, axis=None, channel_y=0.0):
+    """Gives each terminal its own vertical wire on the X_PITCH grid inside its span.
+
+    Summing-node drops go first and keep the wire on either side empty. In a
+    block that is its own mirror image about the axis, every drop is placed with
+    its mirror, so that both halves of a pair have the same neighbours. Returns
+    the terminals added as mirrors."""
+    waiting = [t for t in terminals if t.x is None]
+    mate = mirror_pairs(waiting, axis, channel_y) if axis is not None else None
+    centre = round(2 * axis / X_PITCH) if mate else None
+    added = [t for t in mate if t not in waiting] if mate else []
+
+    def free(k, clear):
+        return k not in used and not (clear and (k - 1 in used or k + 1 in used))
+
+    for terminal in sorted(waiting, key=lambda t: (t.net not in SUMMING, t.x1 - t.x0)):
+        if terminal.x is not None:
+            continue
         low, high = terminal.span()
         first, last = int(-(-low // X_PITCH)), int(high // X_PITCH)
-        free = [k for k in range(first, last + 1) if k not in used
-                and (terminal.avoid is None or abs(k * X_PITCH - terminal.avoid) > 0.9)]
-        if not free:
+        clear = terminal.net in SUMMING
+        slots = [k for k in range(first, last + 1) if free(k, clear)
+                 and (terminal.avoid is None or abs(k * X_PITCH - terminal.avoid) > 0.9)]
+        if mate:
+            other = mate[terminal]
+            slots = [k for k in slots if abs(centre - 2 * k) > clear and free(centre - k, clear)
+                     and (other.avoid is None or abs((centre - k) * X_PITCH - other.avoid) > 0.9)]
+        if not slots:
             raise ValueError(f"no landing left for {terminal.net} between {low:.2f} and {high:.2f}")
         middle = (low + high) / 2
-        k = min(free, key=lambda k: abs(k * X_PITCH - middle))
-        used.add(k)
-        terminal.x = snap(k * X_PITCH)
+        k = min(slots, key=lambda k: (abs(k * X_PITCH - middle), k))
+        places = [(terminal, k)] + ([(mate[terminal], centre - k)] if mate else [])
+        for t, slot in places:
+            used.update((slot - 1, slot, slot + 1) if clear else (slot,))
+            t.x = snap(slot * X_PITCH)
+    return added
+
+
+def channel_order(nets):
+    """Trunk names from the lower line up; shields are vss trunks named shield0, shield1, ..."""
+    bottom, top = PAIRS[0], PAIRS[-1]
+    middle = [pair for pair in PAIRS[1:-1] if pair[0] in nets]
+    paired = {net for pair in PAIRS for net in pair}
+    order, shields = [], 0
+
+    def shield():
+        nonlocal shields
+        order.append(f"shield{shields}")
+        shields += 1
+
+    shield()
+    order += bottom
+    for pair in middle:
+        shield()
+        order += pair
+    shield()
+    order += sorted(nets - paired)
+    shield()
+    order += top
+    shield()
+    return order
 
 
 def pad_stack(layers, x, y):
@@ -512,54 +656,97 @@ def main(path):
     nets = {net for entry in MOS.values() for net in entry[4:8]}
     nets |= {net for entry in CAPS.values() for net in entry[:2]}
 
-    # trunk heights, summing nodes apart from every other trunk
+    # trunk heights, with room around summing and output trunks
+    order = channel_order(nets)
+    room = {net: SUMMING_GAP if net in SUMMING else OUTPUT_GAP if net in OUTPUTS else 0.0 for net in order}
     channel_low, y, trunk_y = 0.0, 0.0, {}
-    for net in sorted(nets, key=lambda net: (net in SUMMING, net in OUTPUTS, net)):
-        y += Y_PITCH + SUMMING_GAP * (net in SUMMING) + OUTPUT_GAP * (net in OUTPUTS)
-        trunk_y[net] = y
-    channel_high = y + Y_PITCH + SUMMING_GAP
+    for index, key in enumerate(order):
+        y += Y_PITCH + max(room[key], room[order[index - 1]] if index else 0.0)
+        trunk_y[key] = y
+    channel_high = y + Y_PITCH
 
-    # line above the channel
-    above, x = [], 0.0
+    # Each block is centred on a wire of the grid, so that its drops can be
+    # placed in mirror pairs.
+    def centred(x, width):
+        return snap(math.ceil((x + width / 2) / X_PITCH) * X_PITCH - width / 2)
+
+    groups_above, x = [], 0.0
     for block in blocks_above:
-        if isinstance(block, list):
+        caps = isinstance(block, list)
+        width = sum(cap.width for cap in block) + 0.8 * (len(block) - 1) if caps else block.width
+        x = centred(x, width)
+        axis = x + width / 2
+        if caps:
+            terminals, left = [], x
             for cap in block:
-                above += cap.draw(x, channel_high + 0.5)
-                x += cap.width + 0.8
-            x += BLOCK_GAP - 0.8
+                terminals += cap.draw(left, channel_high + 0.5, axis)
+                left += cap.width + 0.8
         else:
-            above += block.draw(x, channel_high + 0.5, above=True)
-            x += block.width + BLOCK_GAP
+            terminals = block.draw(x, channel_high + 0.5, above=True)
+        groups_above.append((terminals, axis))
+        x += width + BLOCK_GAP
     width_above = x
 
-    # line below
-    below, x = [], 0.0
+    groups_below, x = [], 0.0
     for block in blocks_below:
-        below += block.draw(x, channel_low - 0.5, above=False)
+        x = centred(x, block.width)
+        groups_below.append((block.draw(x, channel_low - 0.5, above=False), x + block.width / 2))
         x += block.width + BLOCK_GAP
     width_below = x
 
-    allocate(above)
-    allocate(below)
+    above, below, used_above, used_below = [], [], set(), set()
+    for groups, terminals, used in ((groups_above, above, used_above), (groups_below, below, used_below)):
+        for group, axis in groups:
+            used.update(round(t.x / X_PITCH) for t in group if t.x is not None)
+        for group, axis in groups:
+            terminals += group + allocate(group, used, axis, (channel_low + channel_high) / 2)
+
+    # trunk spans, both halves of a pair over the union of their own
+    span = {}
+    for t in above + below:
+        low, high = span.get(t.trunk, (t.x, t.x))
+        span[t.trunk] = (min(low, t.x), max(high, t.x))
+    for p, n in PAIRS:
+        if p in span:
+            span[p] = span[n] = (min(span[p][0], span[n][0]), max(span[p][1], span[n][1]))
+
+    # Shields reach past the trunks on either side, and each lands on the
+    # nearest guard ring of the lower line.
+    rings = [t for t in below if t.net == "vss" and t.layer == METAL1 and t.x1 - t.x0 > 4 * X_PITCH]
+    landings = []
+    for index, key in enumerate(order):
+        if not key.startswith("shield"):
+            continue
+        sides = [span[k] for k in order[max(0, index - 1):index + 2] if k in span]
+        low = min(side[0] for side in sides) - SHIELD_OVERHANG
+        high = max(side[1] for side in sides) + SHIELD_OVERHANG
+        span[key] = (low, high)
+        ring = max(rings, key=lambda t: min(t.x1, high) - max(t.x0, low))
+        landings.append(Terminal("vss", METAL1, ring.y, max(ring.x0, low), min(ring.x1, high), trunk=key))
+    allocate(landings, used_below)
+    below += landings
 
     # trunks
-    used = sorted({t.net for t in above + below})
-    for net in used:
-        xs = [t.x for t in above + below if t.net == net]
-        y = trunk_y[net]
-        rect(METAL4, min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
-        if net in PORTS or net in PROBED:
-            label = gdstk.Label(net, (snap(xs[0]), snap(y)), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1])
-            cell.add(label)
-            if net in PORTS:
-                rect(METAL4_PIN, min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
-    missing = [port for port in PORTS if port not in trunk_y]
+    for key, (low, high) in span.items():
+        y = trunk_y[key]
+        rect(METAL4, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+        if key in PORTS or key in PROBED:
+            first = next(t.x for t in above + below if t.trunk == key)
+            cell.add(gdstk.Label(key, (snap(first), snap(y)), layer=METAL4_TEXT[0], texttype=METAL4_TEXT[1]))
+            if key in PORTS:
+                rect(METAL4_PIN, low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+    missing = [port for port in PORTS if port not in span]
     if missing:
         raise ValueError("ports with no wire: " + ", ".join(missing))
 
-    # verticals above the channel on Metal3, below on Metal5
+    # Drops above the channel are on Metal3, below on Metal5. A drop of a pair
+    # net runs on to the farther trunk of its pair, so that both halves have
+    # drops of one length.
+    def far_end(key, pick):
+        return pick(trunk_y[key], trunk_y[MIRROR[key]]) if key in MIRROR else trunk_y[key]
+
     for t in above:
-        y = trunk_y[t.net]
+        y = trunk_y[t.trunk]
         if t.layer == METAL1:
             pad_stack((VIA1, VIA2), t.x, t.y)
         elif t.layer == METAL2:
@@ -567,20 +754,20 @@ def main(path):
         else:
             pad_stack((VIA4, VIA3), t.x, t.y)
         square(VIA3, t.x, y, VIA)
-        rect(METAL3, t.x - 0.1, y - 0.145, t.x + 0.1, t.y + 0.145)
+        rect(METAL3, t.x - 0.1, far_end(t.trunk, min) - 0.145, t.x + 0.1, t.reach + 0.145)
     for t in below:
-        y = trunk_y[t.net]
+        y = trunk_y[t.trunk]
         stack = ((VIA1,) if t.layer == METAL1 else ()) + (VIA2, VIA3, VIA4)
         pad_stack(stack, t.x, t.y)
         square(VIA4, t.x, y, VIA)
-        rect(METAL5, t.x - 0.1, t.y - 0.145, t.x + 0.1, y + 0.145)
+        rect(METAL5, t.x - 0.1, t.reach - 0.145, t.x + 0.1, far_end(t.trunk, max) + 0.145)
 
     library = gdstk.Library("amp_core", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(path)
     box = cell.bounding_box()
     print(f"amp_core: {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um, "
-          f"{len(MOS)} MOS, {len(CAPS)} capacitors, {len(used)} nets, lines {width_above:.0f} and "
+          f"{len(MOS)} MOS, {len(CAPS)} capacitors, {len(span) - len(landings)} nets, lines {width_above:.0f} and "
           f"{width_below:.0f} um")
 
 

@@ -32,7 +32,7 @@ def trim_bits(code):
 
 
 RELTOL_RETRY = 1e-4
-VALID_FIRST_NS = 2650.5          # falling edge of cycle 8 of the first conversion
+VALID_AFTER_NS = 750.0           # falling edge of cycle 8 after the first sampling edge
 VALID_WINDOW_NS = 20.0
 
 
@@ -41,8 +41,10 @@ def check_valid_times(name, figures, count):
 
     A measure that fails in ngspice keeps its old value, so a missing pulse would
     otherwise repeat the code before it."""
+    if "tsamp0_ns" not in figures:
+        raise spice.BenchError(f"{name}: no first sampling time to place the VALID pulses")
     for index in range(1, count + 1):
-        expected = VALID_FIRST_NS + 1000.0 * (index - 1)
+        expected = figures["tsamp0_ns"] + VALID_AFTER_NS + 1000.0 * (index - 1)
         seen = figures[f"valid_ns_{index}"]
         if abs(seen - expected) > VALID_WINDOW_NS:
             raise spice.BenchError(f"{name}: VALID pulse {index} at {seen:.1f} ns, expected near {expected:.1f} ns")

@@ -101,20 +101,23 @@ def _start(name, deck_text, folder, header, netlist, includes=(), overrides=(), 
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(assemble(deck_text, header, netlist, includes, overrides, control))
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
+
+    # ngspice writes straight to its log. Through a pipe that is read only
+    # after the runs before it, a run stalls once the pipe is full.
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def _finish(name, folder, process, expect, timeout_s):
+    log = os.path.join(folder, f"{name}.log")
     try:
-        output, _ = process.communicate(timeout=timeout_s)
+        process.wait(timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         process.kill()
-        process.communicate()
+        process.wait()
         raise BenchError(f"{name}: ngspice ran out of time") from error
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        handle.write(output)
+    with open(log, errors="replace") as handle:
+        output = handle.read()
     # The Icarus shim of d_cosim reports when ngspice steps back behind the
     # logic's time by more than one tick (1 ps). The logic only acts on clock
     # edges 50 ns apart, so it is counted and reported, not taken as a failure.
@@ -164,7 +167,7 @@ def run_all(jobs, timeout_s=3000, keep=()):
         for _, _, process, _ in started:
             if process.poll() is None:
                 process.kill()
-                process.communicate()
+                process.wait()
 
 
 def read(path):

@@ -8,11 +8,22 @@ from cyclic_adc.spice import BenchError, assemble, parse_figures
 
 
 def test_valid_pulses_one_conversion_apart():
-    figures = {"valid_ns_1": 2650.6, "valid_ns_2": 3650.6, "valid_ns_3": 4650.4}
+    figures = {"tsamp0_ns": 1900.5, "valid_ns_1": 2650.6, "valid_ns_2": 3650.6, "valid_ns_3": 4650.4}
     check_valid_times("run", figures, 3)
     figures["valid_ns_3"] = 3650.6                # a failed measure keeps the old value
     with pytest.raises(BenchError):
         check_valid_times("run", figures, 3)
+
+
+def test_valid_pulses_follow_the_first_sampling_edge():
+    figures = {"tsamp0_ns": 1100.5, "valid_ns_1": 1850.6, "valid_ns_2": 2850.4}
+    check_valid_times("run", figures, 2)
+    figures["tsamp0_ns"] = 1900.5                 # pulses a whole conversion early
+    with pytest.raises(BenchError):
+        check_valid_times("run", figures, 2)
+    del figures["tsamp0_ns"]
+    with pytest.raises(BenchError):
+        check_valid_times("run", figures, 2)
 
 
 def test_trim_bits_order():

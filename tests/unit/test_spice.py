@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_spice.py    Side-by-side ngspice runs
+# ------------------------------------------------------------------------------
+import os
+import stat
+
+import pytest
+
+from cyclic_adc import spice
+
+# Stands in for ngspice: run "second" writes far more than a pipe holds and
+# then leaves a marker, and run "first" waits for that marker before it ends.
+# If the second run's output were held in a pipe until the first is read, the
+# two would wait on each other until the time-out.
+FAKE = """#!/usr/bin/env python3
+import os, sys, time
+deck = sys.argv[-1]
+folder = os.path.dirname(deck)
+name = os.path.basename(deck)[:-3]
+if name == "second":
+    sys.stdout.write(("Reference value :  1.0e-09\\r" * 40) * 400)
+    sys.stdout.flush()
+    open(os.path.join(folder, "second.done"), "w").close()
+    print("figure = 2")
+elif name == "first":
+    for _ in range(200):
+        if os.path.exists(os.path.join(folder, "second.done")):
+            print("figure = 1")
+            sys.exit(0)
+        time.sleep(0.05)
+    sys.exit(3)
+elif name == "stuck":
+    time.sleep(30)
+else:
+    print("Error: no such deck")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE)
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    return str(folder)
+
+
+def job(name, folder, expect=("figure",)):
+    return dict(name=name, deck_text="* deck\n.control\n.endc\n.end\n", folder=folder, header="", netlist="cells.spice",
+                expect=expect)
+
+
+def test_runs_side_by_side_do_not_stall(fake_ngspice):
+    results = spice.run_all([job("first", fake_ngspice), job("second", fake_ngspice)], timeout_s=20)
+    assert [result["figure"] for result in results] == [1, 2]
+    assert os.path.getsize(os.path.join(fake_ngspice, "second.log")) > 400_000
+
+
+def test_time_out_and_failure_are_errors(fake_ngspice):
+    with pytest.raises(spice.BenchError, match="out of time"):
+        spice.run_all([job("stuck", fake_ngspice)], timeout_s=1)
+    with pytest.raises(spice.BenchError, match="failed"):
+        spice.run_all([job("other", fake_ngspice)], timeout_s=5)

@@ -146,24 +146,27 @@ from the last whole run.
 
 Every bench that feeds a row runs the analog macro itself as its fixture: the bias cell on the 10 uA IREF, the
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
-come from bench sources, and in power_up and convert the logic runs in d_cosim. The table below gives the CPU time
-of each run as the benches printed it (cpu_s) in the CI run of commit eacccf1.
+come from bench sources, and in power_up and convert the logic runs in d_cosim. IREF reaches the macro over 1 pF
+of pin and line capacitance in every bench. The table below gives the CPU time of each run as the benches
+printed it (cpu_s) in the CI run of commit eacccf1, except for convert and for residue at ss_cold, which come
+from single runs of this build's benches (`signoff sim`, earlier core layout).
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 34 min at tt | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
-| convert | 3 | above 60 min | the same trim, eight DC inputs on the converter in four runs, the held code beside them |
-| loop | 3 | 46 min at tt | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
-| power_up | 1 | 45 min | eight DC inputs on the converter in four runs from a supply ramp |
+| residue | 3 corners (mismatch samples stop, see pending) | 34 min at tt, 55 min at ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | 76 min at tt | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
+| loop | 3 | 43 to 46 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
+| power_up | 1 | about 45 min | eight DC inputs on two converters from a 1 us supply ramp |
 | noise | 3 (at 125 C) | 5 to 6 min | a steady state and .noise |
 | comparator | 3 corners and 6 tt samples | 3 to 5 min | input staircases through the mux on both comparators |
 | core_loop (core.toml) | 3 | 1.5 min | the macro to a steady amplify phase, then .ac of the core |
 | flow | 1 | 2 min (wall) | synthesis, place and route of the logic |
 
-The macro fixture costs about 200 CPU-s per simulated microsecond at reltol 1e-4. At 5e-4 it stops on a timestep
-too small at node vcm just after a clock edge, with gear and with the trapezoidal rule (design notes, section
-1.4), so CI takes well over its aim of 30 minutes and the residue mismatch samples are not run. Both items are in
-`signoff/pending`.
+The macro fixture costs about 200 CPU-s per simulated microsecond at reltol 1e-4. At 5e-4 and 1e-3 it stops now
+and then on a timestep too small (design notes, section 1.4), so CI takes well over its aim of 30 minutes and the
+residue mismatch samples are not run. Both items are in `signoff/pending`. The runs of one bench go side by side,
+each ngspice writing straight to its log; until this build a second run stalled once its output pipe filled,
+so most of the benches ran their runs one after the other.
 
 The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
 hand, and the second is the transient that the residue, convert and loop benches run. The logic power comes from
@@ -172,12 +175,20 @@ netlist, because the RTL's internal names do not survive synthesis.
 
 ## 7. Amplifier core layout
 
-The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 385.3 by 68.1 um. A1's and A2's input pairs and
+The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 398.9 by 76.2 um. A1's and A2's input pairs and
 mirrors are common-centroid finger rows with a dummy at each end, Ca and Cb are placed in ABBA order, the reset
-gates' PMOS sit in their own N-well on VCM, every block has a guard ring, and every port is labelled on metal in
+gates' PMOS sit in their own N-wells on VCM, every block has a guard ring, and every port is labelled on metal in
 the top cell. `signoff run signoff/core.toml` checks DRC and LVS and runs core_loop on the extracted core. The
 wiring is one trunk per net in a channel with one drop per terminal, and each capacitor is a single cap_cmim, not
 an array of units with dummies.
+
+The summing nodes float through the amplify phase, so any difference between the p and n halves in their coupling
+to a switching net becomes an offset. The two nets of each pair run on neighbouring trunks between vss shields and
+over the same span, the summing pairs sit at the edges of the channel next to their own blocks, and every block
+that holds a pair net is drawn as its own mirror image with mirrored drops. `tools/pair_caps.py` prints each
+pair's coupling to every other net from an extracted netlist. On the extraction of this layout every coupling of
+inp/inn and sp2/sn2 matches within 0.09 fF, and the residue offsets at tt are -0.044 and -0.055 mV (banks A and
+B, mdac_residue fixture at code 8), where the earlier layout read -3.28 and -3.76 mV.
 
 ![Amplifier core layout](doc/img/amp_core_layout.png)
 
