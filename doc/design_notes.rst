@@ -342,6 +342,25 @@ Residue gain of the converter against the fixture
    -3.3 mV. The fixture read +0.054 and -0.007 % at code 8, so the two agree within 0.02 %. The thresholds that
    the converter brackets are +123.7 to +125.8 mV and -126.9 to -119.1 mV.
 
+Residue gain error above 0.4 % at ss_cold, two attempts
+   The CI run on commit ebd92de read 0.4012 % at ss_cold (trim code 5, bank B), and the same bench reproduced
+   it. The trim centres both banks at ss, 1.2 V, 27 C (codes 0, 8 and 15 read -0.10/-0.14, +0.06/+0.03 and
+   +0.20/+0.23 % for banks A/B), and from there to 1.08 V and -40 C both banks drift up by 0.33 to 0.45 %. The
+   loop bench at ss_cold reads A1 and A2 at 32.7 and 31.9 dB and a balance of 1.142 at code 8 (1.115 at tt),
+   which accounts for about 0.15 % of that. Neither a term in the residue before nor a cubic term takes up
+   the rest, and the small-signal gain (residues within +/-0.26 V) reads even higher than the fit over the
+   whole range.
+
+   The symmetric core layout (section 1.1) changed the drift. At ss_cold bank A now drifts by +0.10 to +0.16 %
+   and bank B by -0.43 to -0.47 %, the fit residual grows to 1.9 mV, and the bench reads 0.4633 % at trim code
+   1. Both layouts show an output common mode that differs between the two banks' amplify phases (at ff_hot
+   0.74 V in bank A's and 0.67 V in bank B's against a VCM of 0.66 V on the symmetric layout), which at 1.08 V
+   can take one side of VO toward the sinks' triode edge. In the symmetric layout rst couples 8.0 and 10.0 fF
+   into the CM control nodes cmc1 and cmc2 (4.5 and 5.3 fF before), clk_a 7.6 and 7.5 fF (4.2 and 4.1 fF),
+   and rst, clk_a and clk_b 15 to 17 fF each into vrep (8 to 10 fF), while the complementary clocks couple
+   far less. The next attempt balances each CM control node's coupling to the complementary clock pairs, or
+   shields those nodes, and the row stays open until then.
+
 2. Corner crossings
 ===================
 
