@@ -128,7 +128,14 @@ Noise 546 uV at ff_hot with the symmetric layout, first attempt
    nodes stop following the capacitive feedback at low frequency, below which OTA flicker noise reaches VO
    with a higher gain. The bench integrates from 1 kHz although the summing nodes are reset every 100 ns,
    which overstates this part, but its method stays as it is. The cause of the larger common-mode step in the
-   symmetric layout is not found, and the row is open.
+   symmetric layout was found afterwards in the coupling of the clocks into the CM control nodes (section 1.5).
+   A trial layout on the branch cm-coupling, not part of this build, runs cmc1, cmc2, vrep and the CMFB's
+   switched nodes in their own shielded group with grounded wires beside every clock drop in the CMFB blocks,
+   which brings each of their clock couplings below 0.55 fF. Shielding the trunks alone left about 8 fF,
+   because drops running side by side 0.22 um apart inside a block couple about 0.2 fF per um, against 0.03 fF
+   for a trunk crossing. On it the noise bench at ff_hot reads 463.6 uV,
+   the output common mode lies within 2 mV of 0.652 V in both banks' amplify phases, and core.toml passes.
+   The row stays open in this build.
 
 Offset layout iterations
    While the pairs were made symmetric, the upper trunk of a pair picked up about 0.4 fF more from crossing
@@ -360,6 +367,14 @@ Residue gain error above 0.4 % at ss_cold, two attempts
    and rst, clk_a and clk_b 15 to 17 fF each into vrep (8 to 10 fF), while the complementary clocks couple
    far less. The next attempt balances each CM control node's coupling to the complementary clock pairs, or
    shields those nodes, and the row stays open until then.
+
+Converter and fixture banks trading places at ss_cold
+   In the CI run on commit 6ef2ab6 the convert bench's fit of the converter's own residues agrees with the
+   fixture within 0.11 % at tt (bank A +0.081 against -0.025 %), but at ss_cold the banks trade places: the
+   converter reads -0.64 and +0.31 % for banks A and B where the fixture reads +0.12 and -0.46 %. Both still
+   convert every input exactly. A bank-dependent common mode set by which of clk_a and clk_b rises at a bank's
+   amplify phase would do this if the converter and the fixture start their conversions on opposite parities
+   of those clocks. That is not checked yet.
 
 2. Corner crossings
 ===================

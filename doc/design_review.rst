@@ -176,6 +176,9 @@ accepted. The table gives the failing case, its severity, the fix and the test o
        took 47 minutes with the convert bench timing out.
      - major
      - A step ceiling of 2 ns on every transient. The product fixtures run several inputs and trim codes in one
-       transient, with TRIM stepped between conversions. The macro fixture still stops at reltol 5e-4 and costs
-       about 200 CPU-s per simulated microsecond at 1e-4, so CI stays above its aim.
-     - The CPU table in the README, from the last whole run. Listed as pending (``ci_time``).
+       transient, with TRIM stepped between conversions. The side-by-side runs of a bench write straight to
+       their logs, because a run whose output pipe was read only after the run before it stalled once the pipe
+       was full. IREF enters every bench through 1 pF. The macro fixture still stops now and then at reltol
+       5e-4 and costs about 200 CPU-s per simulated microsecond at 1e-4, so CI stays above its aim.
+     - The CPU table in the README, from the last whole run, and ``tests/unit/test_spice.py`` for the stall.
+       Listed as pending (``ci_time``).

@@ -137,16 +137,19 @@ def _finish(name, folder, process, expect, timeout_s):
 
 
 def run(name, deck_text, folder, header, netlist, includes=(), overrides=(), control=(), expect=(),
-        timeout_s=3000):
+        timeout_s=None):
     """Runs a bench deck in folder and returns what it printed as `name = number`."""
     job = dict(name=name, deck_text=deck_text, folder=folder, header=header, netlist=netlist, includes=includes,
                overrides=overrides, control=control, expect=expect)
     return run_all([job], timeout_s)[0]
 
 
-def run_all(jobs, timeout_s=3000, keep=()):
+def run_all(jobs, timeout_s=None, keep=()):
     """Runs several decks side by side (each one thread) and returns their figures in order.
-    A failure of a kind listed in keep is returned in place of the figures; any other is raised."""
+    A failure of a kind listed in keep is returned in place of the figures; any other is raised.
+
+    The runs have no wall-clock limit of their own by default: sign-off limits each bench's
+    minutes, and under load a run's wall time says little about the run."""
     # ngspice reads .spiceinit as it starts, so it is written once, before any run
     for folder in {job["folder"] for job in jobs}:
         write_spiceinit(folder)
