@@ -106,7 +106,8 @@ LVS with estimated loads
    layout matched, because the extraction carries the real loads.
 
 Residue offset of -3.5 mV from the drawn core
-   The power_up bench read every code 2 LSB high once the core was extracted. The mdac_residue fixture at tt,
+   The power_up bench read every code 2 LSB high once the core was extracted. The mdac_residue fixture at tt
+   (single runs of this build by ``signoff sim``, extracted core, other blocks schematic),
    code 8, gave residue offsets of -3.28 and -3.76 mV (banks A and B) on the extracted core against +0.03 mV on
    the schematic, and the same extraction with each coupling capacitor replaced by the mean of itself and its
    p/n mirror gave +0.10 and +0.11 mV. The channel ordered trunks by name, so the two halves of each pair had
@@ -118,7 +119,8 @@ Residue offset of -3.5 mV from the drawn core
    to 399 by 76 um.
 
 Noise 546 uV at ff_hot with the symmetric layout, first attempt
-   The noise bench at ff_hot (125 C) read 474 uV on the earlier layout and 546 uV on the symmetric one, both
+   The noise bench at ff_hot (125 C, single runs by ``signoff sim``, extracted core, other blocks schematic)
+   read 474 uV on the earlier layout and 546 uV on the symmetric one, both
    with 1 pF on IREF, against a limit of 500 uV. The whole rise is below 1 MHz: integrated to 1 MHz the
    amplify-phase noise on the tracking bank is 604 uV against 405 uV, while above it the two spectra agree
    within 4 %. Every OTA device's share rose about threefold in power. In the steady state that the bench
@@ -298,6 +300,15 @@ Start of the convert bench
    sampling times follow the ramp, and the VALID pulses are checked against the first sampling time that the
    run prints. power_up keeps its 1 us ramp and also runs two converters.
 
+Side-by-side runs stalling on a full pipe
+   The bench runner started several ngspice runs at once but read their output pipes one after the other, so
+   every run after the first stopped once its pipe held 64 kB and waited for the runs before it. In the
+   residue, convert and power_up benches the second run (corner, second converter) showed half the CPU time
+   of the first in single runs of this build. Each run now writes straight to its log, and a test with a
+   stand-in ngspice reproduces the stall. The same CI run brought the residue testers within about a minute
+   of the runner's 50-minute limit per run under load, so that limit was removed and sign-off's minutes for
+   each bench bound the runs.
+
 1.5 Whole converter
 -------------------
 Residue coverage at ss_cold
@@ -358,7 +369,8 @@ Residue gain error above 0.4 % at ss_cold, two attempts
    the rest, and the small-signal gain (residues within +/-0.26 V) reads even higher than the fit over the
    whole range.
 
-   The symmetric core layout (section 1.1) changed the drift. At ss_cold bank A now drifts by +0.10 to +0.16 %
+   The symmetric core layout (section 1.1) changed the drift. In the CI run on commit 6ef2ab6 (extracted
+   core, other blocks schematic), at ss_cold bank A now drifts by +0.10 to +0.16 %
    and bank B by -0.43 to -0.47 %, the fit residual grows to 1.9 mV, and the bench reads 0.4633 % at trim code
    1. Both layouts show an output common mode that differs between the two banks' amplify phases (at ff_hot
    0.74 V in bank A's and 0.67 V in bank B's against a VCM of 0.66 V on the symmetric layout), which at 1.08 V
