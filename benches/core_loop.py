@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.loop import LoopError, double_injection, phase_margin      # noqa: E402
 from cyclic_adc.netlist import NetlistError, rename_terminal               # noqa: E402
+from cyclic_adc.residue import RELTOL_RETRY                                # noqa: E402
 from cyclic_adc.state import OP_LIMIT_MV, read_columns                     # noqa: E402
 
 AMPLIFY_NS = 395
@@ -106,9 +107,16 @@ def steady_state(header, netlist, folder, phases):
     meas = []
     for name, vector in probes.items():
         meas += [f"meas tran t_{name} find {vector} at={AMPLIFY_NS}n", f'echo "t_{name} = $&t_{name}"']
-    figures = spice.run("core_tran", spice.read(os.path.join(spice.ROOT, "benches", "core_loop_tran.sp")),
-                        folder, header, netlist, includes=BLOCKS, overrides=overrides, control=meas,
-                        expect=[f"t_{name}" for name in probes])
+    deck = spice.read(os.path.join(spice.ROOT, "benches", "core_loop_tran.sp"))
+    expect = [f"t_{name}" for name in probes]
+    # PSP stops now and then on a timestep too small at the amplify edge (ss,
+    # 1.32 V, -40 C), so such a run is repeated once at the fixture's tighter reltol.
+    try:
+        figures = spice.run("core_tran", deck, folder, header, netlist, includes=BLOCKS, overrides=overrides,
+                            control=meas, expect=expect)
+    except spice.TimestepError:
+        figures = spice.run("core_tran_tight", deck, folder, header, netlist, includes=BLOCKS,
+                            overrides=overrides + [f".option reltol={RELTOL_RETRY}"], control=meas, expect=expect)
     supply = float(os.environ["SIGNOFF_VDD"])
     levels = {}
     for name in phases + list(DECISIONS):

@@ -49,19 +49,21 @@ VT3    trim3   0  PWL(0 0 {tramp} {bit3*vdd})
 * Clock and levels
 * ------------------------------------------------------------------------------
 * The clock rises at 110, 210 and 310 ns, after the supply ramp. The levels
-* move at the falling edge of 260 ns, from idle (bank A tracks VIN, reset, mux
-* on VIN) to amp_a with bank B tracking VO, which phasegen applies at 310 ns.
+* move 5 ns after the falling edge of 260 ns, from idle (bank A tracks VIN,
+* reset, mux on VIN) to amp_a with bank B tracking VO, which phasegen applies
+* at 310 ns. Levels that moved with the clock edge itself made the run stop on
+* a timestep too small on some extractions.
 
 VCLK   cks     0  PULSE(0 {vdd} 110n 1n 1n 49n 100n)
 RCLK   cks     clk    100
 
-VL0    lv0     0  PWL(0 0 {tramp} {vdd} 260n {vdd} 261n 0)
+VL0    lv0     0  PWL(0 0 {tramp} {vdd} 265n {vdd} 266n 0)
 VL1    lv1     0  0
-VL2    lv2     0  PWL(0 0 260n 0 261n {vdd})
-VL3    lv3     0  PWL(0 0 260n 0 261n {vdd})
+VL2    lv2     0  PWL(0 0 265n 0 266n {vdd})
+VL3    lv3     0  PWL(0 0 265n 0 266n {vdd})
 VL4    lv4     0  0
-VL5    lv5     0  PWL(0 0 {tramp} {vdd} 260n {vdd} 261n 0)
-VL6    lv6     0  PWL(0 0 {tramp} {vdd} 260n {vdd} 261n 0)
+VL5    lv5     0  PWL(0 0 {tramp} {vdd} 265n {vdd} 266n 0)
+VL6    lv6     0  PWL(0 0 {tramp} {vdd} 265n {vdd} 266n 0)
 
 * ------------------------------------------------------------------------------
 * Device under test

@@ -173,15 +173,26 @@ let vo = v(xadc.vop) - v(xadc.von)
 let vi = v(vinp) - v(vinn)
 let vr = v(vrefp) - v(vrefn)
 
-* residues of each conversion at the start of the edges that sample them
+* residues, decisions and reference of each conversion, V(0) being the input
 let j = 0
 while j lt nconv
-  let k = 1
+  let k = 0
   while k le 7
     let tres = tsamp0 + j*1u + k*100n - 0.5n
-    meas tran res find vo at=$&tres
+    let tdec = tres + 40n
+    if k eq 0
+      meas tran res find vi at=$&tres
+    else
+      meas tran res find vo at=$&tres
+    end
+    meas tran dhi find v(dec_hi) at=$&tdec
+    meas tran dlo find v(dec_lo) at=$&tdec
+    meas tran ref find vr at=$&tres
     let index = 10*(j + 1) + k
     echo "res_$&index = $&res"
+    echo "dhi_$&index = $&dhi"
+    echo "dlo_$&index = $&dlo"
+    echo "ref_$&index = $&ref"
     let k = k + 1
   end
   let j = j + 1

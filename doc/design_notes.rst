@@ -137,7 +137,8 @@ Noise 546 uV at ff_hot with the symmetric layout, first attempt
    because drops running side by side 0.22 um apart inside a block couple about 0.2 fF per um, against 0.03 fF
    for a trunk crossing. On it the noise bench at ff_hot reads 463.6 uV,
    the output common mode lies within 2 mV of 0.652 V in both banks' amplify phases, and core.toml passes.
-   The row stays open in this build.
+   That branch was lost before it was merged, and the layout of this build redraws it (section 1.1, Clock
+   coupling into the CM control nodes). The noise bench at ff_hot reads 460.8 uV on it, and the row is met.
 
 Offset layout iterations
    While the pairs were made symmetric, the upper trunk of a pair picked up about 0.4 fF more from crossing
@@ -148,6 +149,20 @@ Offset layout iterations
    halves, and ties round toward the group's axis. Centring the M2 tracks in every row broke M2 spacing in the
    0.3 um fingers, and a centred track off the 5 nm grid broke via enclosures, so tracks are centred only in
    rows with two gate bars and snapped to the grid.
+
+Clock coupling into the CM control nodes
+   On the symmetric layout rst, clk_a and clk_b coupled 8 to 17 fF into cmc1, cmc2 and vrep, which gave each
+   bank its own output common mode in its amplify phase. The layout now runs cmc1, cmc2, vrep and the CMFB
+   switched nodes as their own group of trunks between vss shields, with vss wires beside every clock drop in
+   the CMFB and rc1/rc2 blocks. Each clock sits at the channel edge nearest most of its drops. Pairing every
+   clock with its complement on neighbouring trunks was tried first, but then the rst_b drops ran beside the
+   output drops across the channel (26 fF on vop), and clk_b took 305 fF to vss from the guard wires. On the
+   extraction of this layout (``tools/pair_caps.py --clocks``) no clock couples more than 0.32 fF into any of
+   those nodes, inp/inn still match within 0.081 fF and sp2/sn2 within 0.030 fF, and the output common mode
+   lies at 659.0 and 660.2 mV in the two banks' amplify phases at ff_hot (VCM 660 mV). Ca and Cb are now 16
+   unit capacitors of 7.05 um in two common-centroid rows inside a ring of 24 dummies, and each CMFB sense
+   capacitor is four units in common-centroid order. A first version of the capacitor arrays made core_loop
+   stop on a timestep too small at ff_hot (node vcm), and a reordering of the CMFB rows cleared it.
 
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------
@@ -360,7 +375,7 @@ Residue gain of the converter against the fixture
    -3.3 mV. The fixture read +0.054 and -0.007 % at code 8, so the two agree within 0.02 %. The thresholds that
    the converter brackets are +123.7 to +125.8 mV and -126.9 to -119.1 mV.
 
-Residue gain error above 0.4 % at ss_cold, two attempts
+Residue gain error above 0.4 % at ss_cold, three attempts
    The CI run on commit ebd92de read 0.4012 % at ss_cold (trim code 5, bank B), and the same bench reproduced
    it. The trim centres both banks at ss, 1.2 V, 27 C (codes 0, 8 and 15 read -0.10/-0.14, +0.06/+0.03 and
    +0.20/+0.23 % for banks A/B), and from there to 1.08 V and -40 C both banks drift up by 0.33 to 0.45 %. The
@@ -380,13 +395,33 @@ Residue gain error above 0.4 % at ss_cold, two attempts
    far less. The next attempt balances each CM control node's coupling to the complementary clock pairs, or
    shields those nodes, and the row stays open until then.
 
+   The mdac_residue deck now fits its own two conversions (benches/mdac_gain.py), and a fit with a separate
+   DAC term, y = G x + r D + c, shows where the symmetric layout's bank B went wrong. At ss_cold bank B read
+   G = 2.0130 with r = -7.2 mV, and at ss, 1.08 V, -40 C with bcs passives G = 2.0158 with r = -10.1 mV, so
+   bank B subtracted 1.4 to 2.0 % too much reference while bank A read r within 0.6 mV. Its bottom plates
+   settled to the references and its Cf plates to VX within 0.01 mV, and its sampled charge followed VO
+   within 0.6 mV, but VO - VX in bank B's amplify phase carried a term of about 7 mV against the decision.
+   The cause was not traced further, because the shielded layout of the third attempt removes it.
+
+   Third attempt: with the CM control nodes shielded (section 1.1) the mdac_residue deck at ss_cold reads
+   r = +0.2 and +0.7 mV for banks A and B, and the residue bench (``signoff sim residue --corner ss_cold``)
+   reads 0.4584 % at trim code 2. The tester at ss, 1.2 V, 27 C now places both banks within 0.03 % of each
+   other at every code (-0.05, +0.11 and +0.23 % at codes 0, 8 and 15), and from there to 1.08 V and -40 C
+   both banks rise by +0.40 to +0.45 % (2.0092 and 2.0079 at code 2). That drift of the active-feedback
+   balance with temperature and supply is what a trim at 1.2 V and 27 C cannot remove. The row stays open
+   with its three attempts. Cutting the drift needs an A1 whose gain tracks A2's over temperature, or more
+   loop gain, and neither fits this build.
+
 Converter and fixture banks trading places at ss_cold
    In the CI run on commit 6ef2ab6 the convert bench's fit of the converter's own residues agrees with the
    fixture within 0.11 % at tt (bank A +0.081 against -0.025 %), but at ss_cold the banks trade places: the
    converter reads -0.64 and +0.31 % for banks A and B where the fixture reads +0.12 and -0.46 %. Both still
    convert every input exactly. A bank-dependent common mode set by which of clk_a and clk_b rises at a bank's
    amplify phase would do this if the converter and the fixture start their conversions on opposite parities
-   of those clocks. That is not checked yet.
+   of those clocks. The CMFB toggle powers up in either state, and a conversion has ten cycles, so each run
+   keeps one parity throughout, and the converter and the fixture need not share it. With the CM control
+   nodes shielded, the two banks' output common modes lie within 1.2 mV of each other at ff_hot, which
+   should remove the dependence; the convert bench of the CI run of this build shows whether it does.
 
 2. Corner crossings
 ===================
@@ -480,7 +515,56 @@ meets both comparator rows.
      - 6.5
      - 0.63
 
-The loop and residue benches were not run at the crossings in this build. Their macro fixtures cost about 200
-CPU-s per simulated microsecond at reltol 1e-4, and the CPU went to the sign-off corners and the drawn core.
-They stay open as the crossings item in signoff/pending.
+The amplifier core and the capacitor banks were run at the crossings through their two shortest benches, on the
+shielded layout of this build: core_loop (``signoff/core.toml``) for the core's loop, and the mdac_residue deck,
+whose two conversions at the reset code 8 give each bank's untrimmed residue gain (``benches/mdac_gain.py``).
+The residue, convert and loop benches themselves were not run there, because each costs 50 to 90 CPU-minutes a
+corner. The untrimmed gain at code 8 is not the gain_error row, which trims at 1.2 V and 27 C first. At ss,
+1.2 V, 27 C code 8 reads +0.11 %, so the ss_bcs crossing drifts by about +0.55 % and would miss 0.4 % after trim,
+as ss_cold does (section 1.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 26 26
+
+   * - Crossing
+     - core_loop margin (deg)
+     - Bank A / B at code 8 (%)
+     - Fit residual (uV)
+   * - ss, 1.32 V, -40 C
+     - 73.02 (repeated at reltol 5e-5)
+     - stops
+     - stops
+   * - ff, 1.08 V, 125 C
+     - 72.92
+     - -0.026 / -0.033
+     - 462
+   * - ss, 1.08 V, 125 C
+     - 74.64
+     - +0.049 / +0.035
+     - 78
+   * - ff, 1.32 V, -40 C
+     - 69.73
+     - stops
+     - stops
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 71.35
+     - +0.685 / +0.616
+     - 475
+   * - ff, 1.32 V, 125 C, wcs passives
+     - 71.56
+     - +0.013 / +0.012
+     - 114
+
+core_loop first stopped on a timestep too small at ss, 1.32 V, -40 C (node vcm, at the amplify edge). The bench
+now repeats such a run once at reltol 5e-5, as the fixture benches do, and then reads 73.02 deg. The case is
+kept as the row core_phase_margin_hv_cold of signoff/core.toml. Its level sources also moved 5 ns clear of the
+falling clock edge, after two nearly equal extractions had flipped between a pass and a stop at ff_hot.
+
+The mdac_residue deck stops on a timestep too small at node vcm at both 1.32 V, -40 C crossings, at the
+ss one on the previous layout too (1.76 us). At ss it still stops at reltol 5e-5 (0.50 us), with gmin at
+1e-10, with vntol 10 uV and abstol 0.1 nA, and with a step ceiling of 0.5 ns. At ff, 1.32 V, -40 C the
+previous layout ran and read +0.126 / +0.085 %. Both cold high-supply crossings stay open in signoff/pending.
+The stops fall 0.3 ns after a rising clock edge, where the top-plate and reset PMOS, whose wells sit on VCM,
+switch. The cause is not traced yet.
 

@@ -165,7 +165,21 @@ RESET_ROWS = {   # NMOS, PMOS
 }
 CMFB_PAIRED = ["t1a", "t1d", "t2a", "t2d", "~t2e", "~t2b", "~t1e", "~t1b"]
 CMFB_SINGLE = ["ia", "ib", "t1c", "t1f", "t2c", "t2f"]
-CMFB_CAPS = ["csp", "c1p", "c2p", "c2n", "c1n", "csn"]
+
+# Capacitor arrays: the capacitor of each letter, then rows from the channel
+# out, one letter a unit cell and x a dummy on vss. A capacitor's units share
+# its CAPS area evenly. Each array is its own mirror image with the halves of
+# every pair exchanged, and each capacitor of Ca, Cb and the CMFB sense pair has
+# its centroid on the array's centre.
+ARRAYS = {
+    "mdac": ({"P": "cap", "N": "can", "Q": "cbp", "M": "cbn"},
+             ["xxxxxxxxxx", "xPQMNPQMNx", "xNMQPNMQPx", "xxxxxxxxxx"]),
+    "cr":   ({"R": "cr"}, ["R"]),
+}
+for unit in CMFB:
+    ARRAYS[unit] = ({"S": f"{unit}_csp", "T": f"{unit}_csn", "A": f"{unit}_c1p", "B": f"{unit}_c1n",
+                     "C": f"{unit}_c2p", "D": f"{unit}_c2n"},
+                    ["TSABTS", "STCDST"])
 
 
 def cmfb_rows(unit, names, side):
@@ -173,7 +187,7 @@ def cmfb_rows(unit, names, side):
 
 
 ABOVE = [
-    ("cap", ["cap", "cbn", "cbp", "can"]),
+    ("caps", "mdac"),
     ("n", "vss", ["a2_pair"]),
     ("n", "vss", RESET_ROWS["sp2"][0]),
     ("p", RESET_WELL, RESET_ROWS["sp2"][1]),
@@ -181,11 +195,11 @@ ABOVE = [
     ("p", "vdd", ["a2_mirror"]),
     ("p", "vdd", ["a1_m9", "a1_mirror", "~a1_m10"]),
     ("p", "vdd", ["rl", "ro"]),
-    ("cap", ["cr"]),
-    ("cap", [f"c1_{name}" for name in CMFB_CAPS]),
+    ("caps", "cr"),
+    ("caps", "c1"),
     ("p", "vdd", cmfb_rows("c1", CMFB_PAIRED, "p")),
     ("p", "vdd", cmfb_rows("c1", CMFB_SINGLE, "p")),
-    ("cap", [f"c2_{name}" for name in CMFB_CAPS]),
+    ("caps", "c2"),
     ("p", "vdd", cmfb_rows("c2", CMFB_PAIRED, "p")),
     ("p", "vdd", cmfb_rows("c2", CMFB_SINGLE, "p")),
     ("p", "vdd", [f"a1_i{bit}p" for bit in range(4)]),
@@ -218,6 +232,21 @@ SUMMING = ("inp", "inn", "sp2", "sn2")
 OUTPUTS = ("vop", "von", "vxp", "vxn")
 MIRROR = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
+# The CM control nodes run as one group between shields, next to the CMFB
+# pairs, and the clocks at the channel edges, so that only drops cross between
+# the two. In a block that holds a CM node, every clock drop has vss wires on
+# the grid on either side.
+# Each clock sits at the edge of the line that holds most of its drops: NMOS
+# gates below, PMOS gates above. A drop across the channel runs beside the other
+# drops of its block all the way; with rst_b at the lower edge, those of the
+# upper reset rows put 26 fF on vop.
+CMFB_PAIRS = [(f"{unit}_r{k}p", f"{unit}_r{k}n") for unit in CMFB for k in "12"]
+CONTROL = ["cmc1", "cmc2", "vrep"] + [f"{unit}_r{k}c" for unit in CMFB for k in "12"]
+CM_NODES = set(CONTROL) | {net for pair in CMFB_PAIRS for net in pair}
+CLOCKS_LOW = [("rst",), ("clk_a", "clk_b")]
+CLOCKS_HIGH = [tuple(f"{unit}_clk_{phase}_b" for unit in CMFB for phase in "ab"), ("rst_b",)]
+CLOCKS = {net for group in CLOCKS_LOW + CLOCKS_HIGH for net in group}
+
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
 # ------------------------------------------------------------------------------
@@ -244,6 +273,7 @@ SUMMING_GAP = 1.2                        # extra space around a summing-node tru
 OUTPUT_GAP = 0.8                         # and around an output trunk
 SHIELD_OVERHANG = 1.0                    # shield past the trunks beside it
 LANDING_MARGIN = 0.15                    # via landing from the end of a bar
+TAB_STEP = 4                             # wires between tabs of stacked array units
 
 cell = gdstk.Cell("amp_core")
 
@@ -288,7 +318,9 @@ class Terminal:
         self.net, self.layer, self.y, self.x0, self.x1 = net, layer, y, x0, x1
         self.trunk = trunk or net
         self.x = None
-        self.avoid = None
+        self.avoid = ()                  # tab positions its drop keeps clear of
+        self.guard = False               # vss wires on either side of its drop
+        self.clear = False               # an empty wire on either side of its drop
         self.reach = y                   # far end of its drop
 
     def span(self):
@@ -302,8 +334,9 @@ class Terminal:
 class FingerRow:
     """One Activ strip of fingers: gate nets per finger, S/D nets per strip."""
 
-    def __init__(self, name, kind, wf, length, gates, strips, dummies=(), reflected=False):
+    def __init__(self, name, kind, wf, length, gates, strips, dummies=(), reflected=False, guarded=False):
         self.name, self.kind, self.wf, self.length = name, kind, wf, length
+        self.guarded = guarded
         self.gates, self.strips, self.dummies = gates, strips, set(dummies)
         self.width_activ = 2 * STRIP_END + len(gates) * length + (len(gates) - 1) * STRIP_MID
         gate_nets = list(dict.fromkeys(net for index, net in enumerate(gates) if index not in self.dummies))
@@ -328,12 +361,15 @@ class FingerRow:
         if reflected:
             self.gates, self.strips = gates[::-1], strips[::-1]
             self.dummies = {len(gates) - 1 - index for index in self.dummies}
-        # a summing-node landing keeps a free wire on either side
+        # a summing-node or guarded clock landing keeps the wire on either side
         landing_nets = [self.top_net, self.bottom_net, self.sbar_net] + self.track_nets
-        terminals = sum(1 + 2 * (net in SUMMING) for net in landing_nets if net is not None)
+        terminals = sum(1 + 2 * self.clear(net) for net in landing_nets if net is not None)
         self.width = max(self.width_activ, terminals * X_PITCH + 2 * LANDING_MARGIN)
         self.low = -BAR_HIGH if (self.bottom_net or self.sbar_net) else -GATE_EXT
         self.high = wf + BAR_HIGH
+
+    def clear(self, net):
+        return net in SUMMING or (self.guarded and net in CLOCKS)
 
     def gate_x(self, index):
         return STRIP_END + index * (self.length + STRIP_MID)
@@ -415,13 +451,16 @@ class FingerRow:
             rect(METAL2, x0, ty - 0.1, x0 + self.width, ty + 0.1)
             terminals.append(Terminal(net, METAL2, ty, x0, x0 + self.width))
         self.activ_box = (ox, y0, ox + self.width_activ, y0 + wf)
+        for terminal in terminals:
+            terminal.guard = self.guarded and terminal.net in CLOCKS
         return terminals
 
 
-def single_row(name, reflected):
+def single_row(name, reflected, guarded):
     kind, w, length, fingers, drain, gate, source, _ = MOS[name]
     strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return FingerRow(name, kind, round(w / fingers, 4), length, [gate] * fingers, strips, reflected=reflected)
+    return FingerRow(name, kind, round(w / fingers, 4), length, [gate] * fingers, strips, reflected=reflected,
+                     guarded=guarded)
 
 
 def matched_row(name):
@@ -447,10 +486,15 @@ def matched_row(name):
     return FingerRow(name, kind, wf, length, gates, strips, dummies=(0, len(pattern) - 1))
 
 
-def make_row(name):
+def make_row(name, guarded):
     if name in MATCHED:
         return matched_row(name)
-    return single_row(name.lstrip("~"), name.startswith("~"))
+    return single_row(name.lstrip("~"), name.startswith("~"), guarded)
+
+
+def row_nets(name):
+    devices = MATCHED[name][0] if name in MATCHED else [name.lstrip("~")]
+    return {net for device in devices for net in MOS[device][4:7]}
 
 
 # ------------------------------------------------------------------------------
@@ -462,7 +506,8 @@ class Block:
 
     def __init__(self, kind, bulk, names):
         self.kind, self.bulk = kind, bulk
-        self.rows = [make_row(name) for name in names]
+        guarded = any(row_nets(name) & CM_NODES for name in names)
+        self.rows = [make_row(name, guarded) for name in names]
         inner = sum(row.width for row in self.rows) + ROW_GAP * (len(self.rows) - 1)
         self.low = min(row.low for row in self.rows) - RING_CLEAR - RING_W
         self.high = max(row.wf + BAR_HIGH for row in self.rows) + RING_CLEAR + RING_W
@@ -509,11 +554,12 @@ class Block:
 
 
 class Capacitor:
-    """A cap_cmim with a TopMetal1 tab down to its top-plate landing."""
+    """A cap_cmim with a TopMetal1 tab down to its top-plate landing. A dummy
+    has its plates strapped together on vss."""
 
-    def __init__(self, name):
-        self.name = name
-        self.top_net, self.bottom_net, self.size = CAPS[name]
+    def __init__(self, top_net, bottom_net, size, shift=0):
+        self.top_net, self.bottom_net, self.size = top_net, bottom_net, size
+        self.shift = shift               # tab moved this many wires toward the axis
         self.width = self.size + 1.2
         self.height = self.size + 1.2 + 2.3
 
@@ -529,21 +575,71 @@ class Capacitor:
                 rect(VMIM, mx + first + ix * 1.26, my + first + iy * 1.26,
                      mx + first + ix * 1.26 + 0.42, my + first + iy * 1.26 + 0.42)
         low, high = first - 0.42, first + count * 1.26 - 0.84 + 0.42
-        rect(TOPMETAL1, mx + low, my + low, mx + high, my + high)
         # top-plate tab and its landing below the bottom plate
         # The tab goes to the grid wire nearest the centre, a tie toward the
         # axis of the group, so that mirrored capacitors get mirrored tabs.
+        # Tabs of units further out move toward the axis, clear of the drops
+        # from the units nearer the channel, as far as the MIM allows. The
+        # TopMetal1 plate widens over a moved tab, which would otherwise leave
+        # a sliver under the minimum width beside it.
         offset = mx + size / 2 - axis
-        cx = snap(axis + math.copysign(math.floor(abs(offset) / X_PITCH + 0.5 - 1e-6) * X_PITCH, offset))
+        shift = min(self.shift, math.floor((size / 2 - 0.82 - X_PITCH / 2) / X_PITCH + 1e-6))
+        wires = max(0, math.floor(abs(offset) / X_PITCH + 0.5 - 1e-6) - shift)
+        cx = snap(axis + math.copysign(wires * X_PITCH, offset))
+        rect(TOPMETAL1, min(mx + low, cx - 0.82), my + low, max(mx + high, cx + 0.82), my + high)
         pad_y = my - 0.6 - 0.65 - 0.5
         rect(TOPMETAL1, cx - 0.82, pad_y - 0.63, cx + 0.82, my + low + 1.0)
         rect(METAL5, cx - 0.5, pad_y - 0.5, cx + 0.5, pad_y + 0.5)
         square(TOPVIA1, cx, pad_y, 0.42)
+        bottom = Terminal(self.bottom_net, METAL5, my - 0.3, mx - 0.3, mx + size + 0.3)
+        bottom.avoid = (cx,)
+        if self.top_net == self.bottom_net:
+            rect(METAL5, cx - 0.5, pad_y, cx + 0.5, my - 0.5)
+            return [bottom]
         top = Terminal(self.top_net, METAL5, pad_y, cx, cx)
         top.x = cx
-        bottom = Terminal(self.bottom_net, METAL5, my - 0.3, mx - 0.3, mx + size + 0.3)
-        bottom.avoid = cx
         return [top, bottom]
+
+
+class CapacitorArray:
+    """Unit capacitors on a grid, rows from the channel out."""
+
+    def __init__(self, name):
+        letters, rows = ARRAYS[name]
+        counts = {letter: sum(row.count(letter) for row in rows) for letter in letters}
+        sizes = {letter: CAPS[cap][2] / math.sqrt(counts[letter]) for letter, cap in letters.items()}
+        dummy = max(sizes.values())
+        self.units, filled = [], 0
+        for row in rows:
+            line = []
+            for letter in row:
+                if letter == "x":
+                    line.append(Capacitor("vss", "vss", dummy))
+                else:
+                    top, bottom, _ = CAPS[letters[letter]]
+                    line.append(Capacitor(top, bottom, sizes[letter], shift=TAB_STEP * filled))
+            if set(row) != {"x"}:
+                filled += 1
+            self.units.append(line)
+        self.pitch_x = max(unit.width for line in self.units for unit in line) + 0.8
+        self.pitch_y = max(unit.height for line in self.units for unit in line) + 0.8
+        self.width = max(len(line) for line in self.units) * self.pitch_x - 0.8
+
+    def draw(self, x0, y_edge, axis):
+        """Draws the units; the drops of the outer units pass between those of
+        the inner ones, so every bottom-plate drop keeps clear of all tabs and
+        has an empty wire on either side."""
+        terminals = []
+        for index, line in enumerate(self.units):
+            for column, unit in enumerate(line):
+                left = x0 + column * self.pitch_x + (self.pitch_x - 0.8 - unit.width) / 2
+                terminals += unit.draw(left, y_edge + index * self.pitch_y, axis)
+        if len(self.units) > 1:
+            tabs = tuple(t.avoid[0] for t in terminals if t.avoid)
+            for t in terminals:
+                if t.avoid:
+                    t.avoid, t.clear = tabs, t.net != "vss"
+        return terminals
 
 
 # ------------------------------------------------------------------------------
@@ -569,7 +665,7 @@ def mirror_pairs(terminals, axis, channel_y):
             if MIRROR.get(t.net, t.net) != t.net or abs(t.x0 + t.x1 - 2 * axis) > 0.01:
                 return None
             copy = Terminal(t.net, t.layer, t.y, t.x0, t.x1, t.trunk)
-            copy.avoid = t.avoid
+            copy.avoid, copy.guard, copy.clear = t.avoid, t.guard, t.clear
             mate[t], mate[copy] = copy, t
     return mate
 
@@ -577,10 +673,11 @@ def mirror_pairs(terminals, axis, channel_y):
 def allocate(terminals, used, axis=None, channel_y=0.0):
     """Gives each terminal its own vertical wire on the X_PITCH grid inside its span.
 
-    Summing-node drops go first and keep the wire on either side empty. In a
-    block that is its own mirror image about the axis, every drop is placed with
-    its mirror, so that both halves of a pair have the same neighbours. Returns
-    the terminals added as mirrors."""
+    Summing-node drops go first and keep the wire on either side empty, and
+    guarded clock drops keep it for their vss wires. In a block that is its own
+    mirror image about the axis, every drop is placed with its mirror, so that
+    both halves of a pair have the same neighbours. Returns the terminals added
+    as mirrors."""
     waiting = [t for t in terminals if t.x is None]
     mate = mirror_pairs(waiting, axis, channel_y) if axis is not None else None
     centre = round(2 * axis / X_PITCH) if mate else None
@@ -589,18 +686,18 @@ def allocate(terminals, used, axis=None, channel_y=0.0):
     def free(k, clear):
         return k not in used and not (clear and (k - 1 in used or k + 1 in used))
 
-    for terminal in sorted(waiting, key=lambda t: (t.net not in SUMMING, t.x1 - t.x0)):
+    for terminal in sorted(waiting, key=lambda t: (t.net not in SUMMING and not t.guard, t.x1 - t.x0)):
         if terminal.x is not None:
             continue
         low, high = terminal.span()
         first, last = int(-(-low // X_PITCH)), int(high // X_PITCH)
-        clear = terminal.net in SUMMING
+        clear = terminal.net in SUMMING or terminal.guard or terminal.clear
         slots = [k for k in range(first, last + 1) if free(k, clear)
-                 and (terminal.avoid is None or abs(k * X_PITCH - terminal.avoid) > 0.9)]
+                 and all(abs(k * X_PITCH - x) > 0.9 for x in terminal.avoid)]
         if mate:
             other = mate[terminal]
             slots = [k for k in slots if abs(centre - 2 * k) > clear and free(centre - k, clear)
-                     and (other.avoid is None or abs((centre - k) * X_PITCH - other.avoid) > 0.9)]
+                     and all(abs((centre - k) * X_PITCH - x) > 0.9 for x in other.avoid)]
         if not slots:
             raise ValueError(f"no landing left for {terminal.net} between {low:.2f} and {high:.2f}")
         middle = (low + high) / 2
@@ -613,28 +710,16 @@ def allocate(terminals, used, axis=None, channel_y=0.0):
 
 
 def channel_order(nets):
-    """Trunk names from the lower line up; shields are vss trunks named shield0, shield1, ..."""
-    bottom, top = PAIRS[0], PAIRS[-1]
-    middle = [pair for pair in PAIRS[1:-1] if pair[0] in nets]
-    paired = {net for pair in PAIRS for net in pair}
-    order, shields = [], 0
-
-    def shield():
-        nonlocal shields
-        order.append(f"shield{shields}")
-        shields += 1
-
-    shield()
-    order += bottom
-    for pair in middle:
-        shield()
-        order += pair
-    shield()
-    order += sorted(nets - paired)
-    shield()
-    order += top
-    shield()
-    return order
+    """Trunk names from the lower line up, each group between vss shields named
+    shield0, shield1, ..."""
+    middle = [pair for pair in PAIRS[1:-1] if pair[0] in nets and pair not in CMFB_PAIRS]
+    cmfb = [pair for pair in CMFB_PAIRS if pair[0] in nets]
+    placed = {net for group in PAIRS + CLOCKS_LOW + CLOCKS_HIGH for net in group} | set(CONTROL)
+    groups = [PAIRS[0]] + CLOCKS_LOW + middle + [sorted(nets - placed), CONTROL] + cmfb + CLOCKS_HIGH + [PAIRS[-1]]
+    order = []
+    for index, group in enumerate(groups):
+        order += [f"shield{index}"] + [net for net in group if net in nets]
+    return order + [f"shield{len(groups)}"]
 
 
 def pad_stack(layers, x, y):
@@ -649,7 +734,7 @@ def pad_stack(layers, x, y):
 def main(path):
     blocks_above, blocks_below = [], []
     for spec in ABOVE:
-        blocks_above.append([Capacitor(name) for name in spec[1]] if spec[0] == "cap" else Block(*spec))
+        blocks_above.append(CapacitorArray(spec[1]) if spec[0] == "caps" else Block(*spec))
     for spec in BELOW:
         blocks_below.append(Block(*spec))
 
@@ -672,19 +757,14 @@ def main(path):
 
     groups_above, x = [], 0.0
     for block in blocks_above:
-        caps = isinstance(block, list)
-        width = sum(cap.width for cap in block) + 0.8 * (len(block) - 1) if caps else block.width
-        x = centred(x, width)
-        axis = x + width / 2
-        if caps:
-            terminals, left = [], x
-            for cap in block:
-                terminals += cap.draw(left, channel_high + 0.5, axis)
-                left += cap.width + 0.8
+        x = centred(x, block.width)
+        axis = x + block.width / 2
+        if isinstance(block, CapacitorArray):
+            terminals = block.draw(x, channel_high + 0.5, axis)
         else:
             terminals = block.draw(x, channel_high + 0.5, above=True)
         groups_above.append((terminals, axis))
-        x += width + BLOCK_GAP
+        x += block.width + BLOCK_GAP
     width_above = x
 
     groups_below, x = [], 0.0
@@ -697,7 +777,10 @@ def main(path):
     above, below, used_above, used_below = [], [], set(), set()
     for groups, terminals, used in ((groups_above, above, used_above), (groups_below, below, used_below)):
         for group, axis in groups:
-            used.update(round(t.x / X_PITCH) for t in group if t.x is not None)
+            for t in group:
+                if t.x is not None:
+                    k = round(t.x / X_PITCH)
+                    used.update((k - 1, k, k + 1) if t.net in SUMMING else (k,))
         for group, axis in groups:
             terminals += group + allocate(group, used, axis, (channel_low + channel_high) / 2)
 
@@ -710,6 +793,11 @@ def main(path):
         if p in span:
             span[p] = span[n] = (min(span[p][0], span[n][0]), max(span[p][1], span[n][1]))
 
+    # vss wires beside the guarded clock drops, each line's on the shield at its edge
+    guards = {order[-1]: (above, METAL3, VIA3), order[0]: (below, METAL5, VIA4)}
+    guard_x = {key: sorted({snap(t.x + side) for t in terminals if t.guard for side in (-X_PITCH, X_PITCH)})
+               for key, (terminals, _, _) in guards.items()}
+
     # Shields reach past the trunks on either side, and each lands on the
     # nearest guard ring of the lower line.
     rings = [t for t in below if t.net == "vss" and t.layer == METAL1 and t.x1 - t.x0 > 4 * X_PITCH]
@@ -718,6 +806,7 @@ def main(path):
         if not key.startswith("shield"):
             continue
         sides = [span[k] for k in order[max(0, index - 1):index + 2] if k in span]
+        sides += [(x, x) for x in guard_x.get(key, [])]
         low = min(side[0] for side in sides) - SHIELD_OVERHANG
         high = max(side[1] for side in sides) + SHIELD_OVERHANG
         span[key] = (low, high)
@@ -761,6 +850,18 @@ def main(path):
         pad_stack(stack, t.x, t.y)
         square(VIA4, t.x, y, VIA)
         rect(METAL5, t.x - 0.1, t.reach - 0.145, t.x + 0.1, far_end(t.trunk, max) + 0.145)
+
+    # Each guard runs the whole length of its drop, through the channel too,
+    # so that no drop of its own line passes beside the clock.
+    for key, (terminals, metal, via) in guards.items():
+        shield_y = trunk_y[key]
+        for t in terminals:
+            if not t.guard:
+                continue
+            ends = (trunk_y[t.trunk], shield_y, t.reach)
+            for x in (t.x - X_PITCH, t.x + X_PITCH):
+                rect(metal, x - 0.1, min(ends) - 0.36, x + 0.1, max(ends) + 0.36)
+                square(via, x, shield_y, VIA)
 
     library = gdstk.Library("amp_core", unit=1e-6, precision=1e-9)
     library.add(cell)

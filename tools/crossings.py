@@ -9,8 +9,10 @@ The sign-off corners are tt, ss_cold and ff_hot. The crossings pair the other
 ends: slow and cold at the high supply, fast and hot at the low supply, slow at
 the hot end, fast at the cold end, and the passives against the transistors.
 They need corners that the locked limits do not hold, so the script writes a
-scratch copy of the configuration under build/crossings, with the crossings
-added to the sign-off corners, and never touches the committed one.
+scratch copy of each configuration it uses under build/crossings, with the
+crossings added to the sign-off corners, and never touches the committed ones.
+The residue gain of the capacitor banks and the amplifier comes from the
+mdac_residue deck at the reset code, and the core's loop from core_loop.
 """
 import os
 import re
@@ -19,7 +21,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join("build", "crossings")
-BENCHES = ("phasegen", "comparator", "loop", "residue")
+# each block's shortest bench and the configuration that holds it
+BENCHES = {"phasegen": "adc", "comparator": "adc", "mdac_residue": "adc", "core_loop": "core"}
 
 # name, process, vdd, temp, passives
 CROSSINGS = (
@@ -40,34 +43,37 @@ def corner_text():
     return "\n".join(blocks)
 
 
-def scratch_config():
-    """A copy of signoff/adc.toml whose limits hold the crossings as corners."""
+def scratch_config(name):
+    """A copy of signoff/NAME.toml whose limits hold the crossings as corners."""
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
-    with open(os.path.join(ROOT, "signoff", "adc.limits.toml")) as handle:
+    with open(os.path.join(ROOT, "signoff", f"{name}.limits.toml")) as handle:
         limits = handle.read()
     if "[[corner]]" not in limits:
-        raise SystemExit("crossings: no [[corner]] table in signoff/adc.limits.toml")
+        raise SystemExit(f"crossings: no [[corner]] table in signoff/{name}.limits.toml")
     limits = limits.rstrip() + "\n\n" + corner_text()
-    with open(os.path.join(ROOT, OUT, "adc.limits.toml"), "w") as handle:
+    with open(os.path.join(ROOT, OUT, f"{name}.limits.toml"), "w") as handle:
         handle.write(limits)
-    with open(os.path.join(ROOT, "signoff", "adc.toml")) as handle:
+    with open(os.path.join(ROOT, "signoff", f"{name}.toml")) as handle:
         config = handle.read()
-    config, count = re.subn(r'^include\s*=\s*"signoff/adc\.limits\.toml"', f'include = "{OUT}/adc.limits.toml"',
-                            config, flags=re.M)
+    config, count = re.subn(rf'^include\s*=\s*"signoff/{name}\.limits\.toml"',
+                            f'include = "{OUT}/{name}.limits.toml"', config, flags=re.M)
     if count != 1:
-        raise SystemExit("crossings: signoff/adc.toml does not include signoff/adc.limits.toml once")
-    path = os.path.join(OUT, "adc.toml")
+        raise SystemExit(f"crossings: signoff/{name}.toml does not include signoff/{name}.limits.toml once")
+    path = os.path.join(OUT, f"{name}.toml")
     with open(os.path.join(ROOT, path), "w") as handle:
         handle.write(config)
     return path
 
 
 def main(benches, cores):
-    config = scratch_config()
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        raise SystemExit("crossings: no bench " + ", ".join(unknown))
+    configs = {name: scratch_config(name) for name in sorted(set(BENCHES[bench] for bench in benches))}
     names = ",".join(name for name, *_ in CROSSINGS)
     failed = []
     for bench in benches:
-        command = ["signoff", "sim", config, bench, "--corner", names, "--samples", "0",
+        command = ["signoff", "sim", configs[BENCHES[bench]], bench, "--corner", names, "--samples", "0",
                    "--out", os.path.join(OUT, bench), "-j", str(cores)]
         print("crossings:", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT)

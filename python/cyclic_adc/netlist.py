@@ -10,7 +10,7 @@ class NetlistError(Exception):
     """An instance or terminal that is not where the probe expects it."""
 
 
-def _logical_lines(lines):
+def logical_lines(lines):
     """Groups physical lines into statements (continuation lines start with +)."""
     groups = []
     for line in lines:
@@ -28,7 +28,7 @@ def _rewrite(text, subckt, edit):
     inside = False
     found = 0
     out = []
-    for group in _logical_lines(text.splitlines()):
+    for group in logical_lines(text.splitlines()):
         words = group[0].split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
@@ -67,7 +67,7 @@ def rename_terminal(text, subckt, instance, index, new_net, expect=None):
 def detach_instance(text, subckt, instance, new_subckt, ports):
     """A copy of subckt named new_subckt without instance, whose nets in the
     given order become extra ports, so that a bench can drive them itself."""
-    groups = _logical_lines(text.splitlines())
+    groups = logical_lines(text.splitlines())
     inside = False
     body = None
     found = None

@@ -89,6 +89,23 @@ def read_conversions(columns, time, tsamp0, count, supply):
     return conversions
 
 
+
+def conversions_from_figures(figures, count, supply):
+    """Conversions from the figures that the mdac_residue deck prints: res_<jk>,
+    dhi_<jk>, dlo_<jk> and ref_<jk> of conversion j (from 1) and residue k."""
+    conversions = []
+    for index in range(1, count + 1):
+        keys = {name: [f"{name}_{10 * index + k}" for k in range(CYCLES)] for name in ("res", "dhi", "dlo", "ref")}
+        missing = [key for names in keys.values() for key in names if key not in figures]
+        if missing:
+            raise ResidueError(f"conversion {index} lacks " + ", ".join(missing))
+        values = {name: np.array([figures[key] for key in names], dtype=float) for name, names in keys.items()}
+        if not all(np.all(np.isfinite(vector)) for vector in values.values()):
+            raise ResidueError(f"conversion {index} holds values that are not numbers")
+        conversions.append(Conversion(values["res"], decision_of(values["dhi"], values["dlo"], supply),
+                                      values["ref"]))
+    return conversions
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------

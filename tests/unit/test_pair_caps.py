@@ -10,7 +10,8 @@ from conftest import CASES, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
-from pair_caps import CapsError, compare, femtofarads, main, mirror, read_couplings, worst  # noqa: E402
+from pair_caps import (CapsError, clock_couplings, clock_nets, compare, femtofarads, main, mirror,  # noqa: E402
+                       read_couplings, worst)
 
 FOLDER = os.path.join(CASES, "pair_caps")
 
@@ -91,3 +92,40 @@ def test_bad_input_fails(name, cell):
     with pytest.raises(CapsError):
         read_couplings(case(name), cell)
     assert main([case(name), "--cell", cell]) == 2
+
+
+def clock_table(name):
+    return {(node, clock): c for node, clock, c in clock_couplings(read_couplings(case(name)))}
+
+
+def test_clock_couplings_known_answer():
+    couplings = read_couplings(case("clocks.spice"))
+    assert clock_nets(couplings) == (["rst", "rst_b", "clk_a", "clk_b", "xcm1_clk_a_b"],
+                                     ["cmc1", "cmc2", "vrep", "xcm1_r1c", "xcm1_r1n", "xcm1_r1p"])
+    table = clock_table("clocks.spice")
+    assert table["vrep", "rst"] == pytest.approx(0.53)
+    assert table["cmc1", "clk_a"] == pytest.approx(0.5)
+    assert table["xcm1_r1c", "xcm1_clk_a_b"] == pytest.approx(0.12)
+    assert table["xcm1_r1n", "clk_b"] == pytest.approx(0.05)
+    assert table["cmc2", "rst_b"] == 0.0
+    assert len(table) == 30
+
+
+def test_clock_couplings_in_swapped_order():
+    table, swapped = clock_table("clocks.spice"), clock_table("clocks_swapped.spice")
+    assert swapped.keys() == table.keys()
+    assert all(swapped[key] == pytest.approx(table[key]) for key in table)
+
+
+def test_clocks_report(capsys):
+    assert main([case("clocks.spice"), "--clocks"]) == 0
+    out = capsys.readouterr().out
+    assert "worst_clock_fF = 0.530 (rst-vrep)" in out
+    assert "| cmc1       |        0.000 |        0.000 |        0.500 |" in out
+
+
+@pytest.mark.parametrize("name", ["clocks_garbled.spice", "clocks_none.spice"])
+def test_bad_clock_input_fails(name):
+    with pytest.raises(CapsError):
+        clock_nets(read_couplings(case(name)))
+    assert main([case(name), "--clocks"]) == 2

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage, decision_of,
-                                draw_spread, fit_line, read_conversions, reset_lead, residue_gain, sample,
+from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage,
+                                conversions_from_figures, decision_of, draw_spread, fit_line, read_conversions, reset_lead, residue_gain, sample,
                                 thresholds)
 
 VREF = 0.5
@@ -188,3 +188,46 @@ def test_reset_lead_least_over_edges_in_both_orders():
 def test_draw_spread():
     assert draw_spread([[200.0, 300.0], [200.0, 300.0]]) == 0.0
     assert draw_spread([[200.0, 300.0], [200.5, 299.0]]) == pytest.approx(1.0)
+
+
+# ------------------------------------------------------------------------------
+# Figures of the mdac_residue deck
+# ------------------------------------------------------------------------------
+
+SUPPLY = 1.2
+
+
+def printed(conversions):
+    """Figures as the deck echoes them, comparator outputs at the supply's rails."""
+    figures = {}
+    for index, conversion in enumerate(conversions, start=1):
+        for k in range(8):
+            key = 10 * index + k
+            figures[f"res_{key}"] = conversion.residues[k]
+            figures[f"dhi_{key}"] = SUPPLY if conversion.decisions[k] == 1 else 0.0
+            figures[f"dlo_{key}"] = 0.0 if conversion.decisions[k] == -1 else SUPPLY
+            figures[f"ref_{key}"] = conversion.vref[k]
+    return figures
+
+
+def test_deck_figures_give_the_known_gains():
+    conversions = run(gain_a=2.006, gain_b=1.997)
+    read = conversions_from_figures(printed(conversions), len(conversions), SUPPLY)
+    for found, made in zip(read, conversions):
+        assert np.array_equal(found.decisions, made.decisions)
+    gain = residue_gain(read)
+    assert gain.error_a_pct() == pytest.approx(0.3, abs=1e-6)
+    assert gain.error_b_pct() == pytest.approx(-0.15, abs=1e-6)
+
+
+def test_deck_figures_missing_or_garbled_fail():
+    figures = printed(run())
+    with pytest.raises(ResidueError, match="conversion 3 lacks"):
+        conversions_from_figures(figures, 3, SUPPLY)
+    short = dict(figures)
+    del short["dlo_15"]
+    with pytest.raises(ResidueError, match="dlo_15"):
+        conversions_from_figures(short, 2, SUPPLY)
+    garbled = dict(figures, res_23=float("nan"))
+    with pytest.raises(ResidueError, match="not numbers"):
+        conversions_from_figures(garbled, 2, SUPPLY)

@@ -182,20 +182,23 @@ netlist, because the RTL's internal names do not survive synthesis.
 
 ## 7. Amplifier core layout
 
-The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 398.9 by 76.2 um. A1's and A2's input pairs and
-mirrors are common-centroid finger rows with a dummy at each end, Ca and Cb are placed in ABBA order, the reset
-gates' PMOS sit in their own N-wells on VCM, every block has a guard ring, and every port is labelled on metal in
-the top cell. `signoff run signoff/core.toml` checks DRC and LVS and runs core_loop on the extracted core. The
-wiring is one trunk per net in a channel with one drop per terminal, and each capacitor is a single cap_cmim, not
-an array of units with dummies.
+The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 427.4 by 101.5 um (43,371 um2). A1's and A2's input
+pairs and mirrors are common-centroid finger rows with a dummy at each end. Ca and Cb are each 16 unit cap_cmim
+of 7.05 um in two common-centroid rows inside a ring of 24 dummy units, and each CMFB sense capacitor is four
+units in common-centroid order. The reset gates' PMOS sit in their own N-wells on VCM, every block has a guard
+ring, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks DRC and LVS and
+runs core_loop on the extracted core. The wiring is one trunk per net in a channel with one drop per terminal.
 
 The summing nodes float through the amplify phase, so any difference between the p and n halves in their coupling
 to a switching net becomes an offset. The two nets of each pair run on neighbouring trunks between vss shields and
 over the same span, the summing pairs sit at the edges of the channel next to their own blocks, and every block
-that holds a pair net is drawn as its own mirror image with mirrored drops. `tools/pair_caps.py` prints each
-pair's coupling to every other net from an extracted netlist. On the extraction of this layout every coupling of
-inp/inn and sp2/sn2 matches within 0.09 fF, and the residue offsets at tt are -0.044 and -0.055 mV (banks A and
-B, mdac_residue fixture at code 8), where the earlier layout read -3.28 and -3.76 mV.
+that holds a pair net is drawn as its own mirror image with mirrored drops. The CM control nodes (cmc1, cmc2,
+vrep and the CMFB's switched nodes) run as their own group of trunks between vss shields, with vss wires beside
+every clock drop in the CMFB and reset blocks, because clock charge on them shifts the output common mode of one
+bank's amplify phase against the other's. `tools/pair_caps.py` prints each pair's coupling to every other net from
+an extracted netlist, and with `--clocks` each clock's coupling into the CM control nodes. On the extraction of
+this layout every coupling of inp/inn matches within 0.081 fF and of sp2/sn2 within 0.030 fF, and no clock couples
+more than 0.32 fF into a CM control node, where the previous layout coupled 8 to 17 fF.
 
 ![Amplifier core layout](doc/img/amp_core_layout.png)
 
