@@ -161,8 +161,11 @@ Clock coupling into the CM control nodes
    those nodes, inp/inn still match within 0.081 fF and sp2/sn2 within 0.030 fF, and the output common mode
    lies at 659.0 and 660.2 mV in the two banks' amplify phases at ff_hot (VCM 660 mV). Ca and Cb are now 16
    unit capacitors of 7.05 um in two common-centroid rows inside a ring of 24 dummies, and each CMFB sense
-   capacitor is four units in common-centroid order. A first version of the capacitor arrays made core_loop
-   stop on a timestep too small at ff_hot (node vcm), and a reordering of the CMFB rows cleared it.
+   capacitor is four units in common-centroid order. Sign-off's LVS merges parallel cap_cmim by area, so the
+   schematic keeps one capacitor for each. A first version of the capacitor arrays made core_loop stop on a
+   timestep too small at ff_hot (node vcm), and a reordering of the CMFB rows cleared it. The two halves of
+   each CMFB refresh pair still couple unequally to vrep (0.58 against 0.08 fF for r1p and r1n), as they did
+   before.
 
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------

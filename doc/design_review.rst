@@ -179,6 +179,7 @@ accepted. The table gives the failing case, its severity, the fix and the test o
        transient, with TRIM stepped between conversions. The side-by-side runs of a bench write straight to
        their logs, because a run whose output pipe was read only after the run before it stalled once the pipe
        was full. IREF enters every bench through 1 pF. The macro fixture still stops now and then at reltol
-       5e-4 and costs about 200 CPU-s per simulated microsecond at 1e-4, so CI stays above its aim.
+       5e-4 and costs about 200 CPU-s per simulated microsecond at 1e-4, so CI stays above its aim. The fixture
+       benches and core_loop repeat a run that stops once at reltol 5e-5.
      - The CPU table in the README, from the last whole run, and ``tests/unit/test_spice.py`` for the stall.
        Listed as pending (``ci_time``).
