@@ -281,6 +281,11 @@ Timestep too small at node vcm in the macro fixtures
    stopped the same way on most mismatch samples and on the ss_cold and ff_hot runs. The fixture runs gear at
    1e-4, which ran through every time, at about 200 CPU-s per simulated microsecond. The cause is not found.
 
+   With the shielded core layout, gear at 1e-4 stopped the same way in the loop bench's steady state at
+   ss_cold (3.60 us, node vcm), in the CI run of commit 35ef2f7, so the loop rows had no figure there. The
+   steady states of the loop and noise benches now repeat such a run once at 5e-5, as the fixture runs and
+   core_loop do.
+
 Residue mismatch samples beyond CI's time
    Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and
    27 C, then the held code at the corner), about 30 CPU-minutes at reltol 1e-4. The 18 samples alone would
@@ -408,9 +413,9 @@ Residue gain error above 0.4 % at ss_cold, three attempts
 
    Third attempt: with the CM control nodes shielded (section 1.1) the mdac_residue deck at ss_cold reads
    r = +0.2 and +0.7 mV for banks A and B, and the residue bench (``signoff sim residue --corner ss_cold``)
-   reads 0.4584 % at trim code 2. The tester at ss, 1.2 V, 27 C now places both banks within 0.03 % of each
-   other at every code (-0.05, +0.11 and +0.23 % at codes 0, 8 and 15), and from there to 1.08 V and -40 C
-   both banks rise by +0.40 to +0.45 % (2.0092 and 2.0079 at code 2). That drift of the active-feedback
+   reads 0.4584 % at trim code 2, as does the CI run on commit 6e6de0a. The tester at ss, 1.2 V, 27 C now
+   places both banks within 0.03 % of each other at every code (-0.05, +0.11 and +0.23 % at codes 0, 8 and
+   15), and from there to 1.08 V and -40 C both banks rise by +0.40 to +0.45 % (2.0092 and 2.0079 at code 2). That drift of the active-feedback
    balance with temperature and supply is what a trim at 1.2 V and 27 C cannot remove. The row stays open
    with its three attempts. Cutting the drift needs an A1 whose gain tracks A2's over temperature, or more
    loop gain, and neither fits this build.
@@ -423,8 +428,12 @@ Converter and fixture banks trading places at ss_cold
    amplify phase would do this if the converter and the fixture start their conversions on opposite parities
    of those clocks. The CMFB toggle powers up in either state, and a conversion has ten cycles, so each run
    keeps one parity throughout, and the converter and the fixture need not share it. With the CM control
-   nodes shielded, the two banks' output common modes lie within 1.2 mV of each other at ff_hot, which
-   should remove the dependence; the convert bench of the CI run of this build shows whether it does.
+   nodes shielded, the two banks' output common modes lie within 1.2 mV of each other at ff_hot. In the CI
+   run on commit 6e6de0a the banks no longer trade places: at ss_cold the converter reads +0.64 and +0.55 %
+   where the fixture reads +0.46 and +0.40 % for banks A and B, at tt +0.068 and +0.000 % against -0.058 and
+   -0.027 %, and at ff_hot +0.062 and -0.045 % against -0.068 and -0.080 %. The converter still reads 0.13 to
+   0.18 % higher than the fixture in bank A at every corner, against a target of 0.1 %, and every input still
+   converts exactly. The cause of that bank A difference is not traced yet.
 
 2. Corner crossings
 ===================
