@@ -578,5 +578,8 @@ ss one on the previous layout too (1.76 us). At ss it still stops at reltol 5e-5
 1e-10, with vntol 10 uV and abstol 0.1 nA, and with a step ceiling of 0.5 ns. At ff, 1.32 V, -40 C the
 previous layout ran and read +0.126 / +0.085 %. Both cold high-supply crossings stay open in signoff/pending.
 The stops fall 0.3 ns after a rising clock edge, where the top-plate and reset PMOS, whose wells sit on VCM,
-switch. The cause is not traced yet.
+switch. In trial copies of the deck with the capacitor banks' PMOS wells moved from VCM to VDD, ff, 1.32 V,
+-40 C ran through and read +0.200 / +0.179 %, but ss, 1.32 V, -40 C still stopped, at 2.56 us, and with the
+core's VCM-well PMOS moved to VDD as well it stopped at 0.66 us. The wells on VCM take part in the stops but
+are not their whole cause, which is not traced yet. The trials changed no committed file.
 
