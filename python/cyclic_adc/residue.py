@@ -89,7 +89,6 @@ def read_conversions(columns, time, tsamp0, count, supply):
     return conversions
 
 
-
 def conversions_from_figures(figures, count, supply):
     """Conversions from the figures that the mdac_residue deck prints: res_<jk>,
     dhi_<jk>, dlo_<jk> and ref_<jk> of conversion j (from 1) and residue k."""
@@ -105,6 +104,7 @@ def conversions_from_figures(figures, count, supply):
         conversions.append(Conversion(values["res"], decision_of(values["dhi"], values["dlo"], supply),
                                       values["ref"]))
     return conversions
+
 
 # ------------------------------------------------------------------------------
 # Fit
