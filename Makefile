@@ -8,7 +8,7 @@ CONFIG     := signoff/adc.toml
 export PDK ?= ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup build gmid main test unit logic signoff sim-% crossings cpu-times plots clean
+.PHONY: all setup build gmid main test unit logic signoff sim-% crossings mismatch cpu-times plots clean
 
 all: build
 
@@ -53,6 +53,11 @@ sim-%:
 # shortest block benches at the corner crossings, outside CI
 crossings:
 	@$(PYTHON) tools/crossings.py
+
+# residue gain error on the six mismatch samples a corner, outside CI: each
+# sample re-trims on the macro fixture (design notes, section 1.6)
+mismatch:
+	@RESIDUE_SAMPLES=run signoff sim $(CONFIG) residue --samples 6 --out build/mismatch
 
 # CPU time of each bench in the last whole run
 cpu-times:

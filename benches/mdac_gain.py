@@ -8,15 +8,14 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
 from cyclic_adc import spice                                               # noqa: E402
-from cyclic_adc.residue import ResidueError, conversions_from_figures, residue_gain, thresholds   # noqa: E402
-
-CONVERSIONS = 2                  # the deck's nconv
+from cyclic_adc.residue import (ResidueError, conversions_from_figures, printed_count, residue_gain,  # noqa: E402
+                                thresholds)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     figures = spice.parse_figures(spice.read(os.path.join(folder, "run.log")))
-    conversions = conversions_from_figures(figures, CONVERSIONS, float(os.environ["SIGNOFF_VDD"]))
+    conversions = conversions_from_figures(figures, printed_count(figures), float(os.environ["SIGNOFF_VDD"]))
     gain = residue_gain(conversions)
     print(f"untrimmed_error_a_pct = {gain.error_a_pct():.4f}")
     print(f"untrimmed_error_b_pct = {gain.error_b_pct():.4f}")

@@ -19,12 +19,15 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     at_trim = at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"]))
 
-    # Every mismatch sample re-trims on the macro fixture, about 30 CPU-minutes
-    # a run at reltol 1e-4, and the 18 samples do not fit in CI's time. A
-    # sample run stops here and says so, and its row stays open.
+    # Every mismatch sample re-trims on the macro fixture, about 20 CPU-minutes
+    # a sample, and the 18 samples do not fit in CI's time. In CI a sample run
+    # stops here and says so, and its row stays open; `make mismatch` runs them
+    # outside CI with RESIDUE_SAMPLES=run.
     if "_mismatch" in header:
-        raise spice.BenchError("mismatch samples of the macro fixture are not run: each re-trims at about "
-                               "30 CPU-minutes, 18 samples in all, beyond CI's time")
+        if os.environ.get("RESIDUE_SAMPLES") != "run":
+            raise spice.BenchError("mismatch samples of the macro fixture run only under `make mismatch`: "
+                                   "each re-trims at about 20 CPU-minutes, 18 samples in all, beyond CI's time")
+        return sample(header, netlist, folder, supply)
 
     # tester codes at trim conditions, and at the corner beside them
     runs = [tester_job(header)]
@@ -53,6 +56,27 @@ def main():
     print(f"offset_b_mv = {corner.offset_b_v * 1e3:.4f}")
     print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
     print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
+    print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
+    print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+def sample(header, netlist, folder, supply):
+    """One mismatch sample: the tester codes at trim conditions, then the held code at the corner."""
+    done = run_fixtures([tester_job(header)], folder, netlist)
+    result = trim_from(done[0], folder)
+    if at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"])) and result.code in done[0].gains:
+        corner = done[0].gains[result.code]
+    else:
+        done += run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
+        corner = done[-1].gains[result.code]
+    print(f"trim_code = {result.code}")
+    print(f"trim_gain = {result.gain:.6f}")
+    print(f"gain_error_pct = {abs(corner.error_pct()):.4f}")
+    print(f"gain_a_trimmed = {corner.gain_a:.6f}")
+    print(f"gain_b_trimmed = {corner.gain_b:.6f}")
+    print(f"tester_code0_pct = {done[0].gains[0].error_pct():.4f}")
+    print(f"tester_code15_pct = {done[0].gains[15].error_pct():.4f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
     print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

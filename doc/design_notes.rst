@@ -286,6 +286,21 @@ Timestep too small at node vcm in the macro fixtures
    steady states of the loop and noise benches now repeat such a run once at 5e-5, as the fixture runs and
    core_loop do.
 
+Extracted core with every gate finger a device
+   Magic extracts each gate finger of the drawn core as its own transistor, so the extracted amp_core held 313
+   PSP instances where its schematic has 141 devices, many of several fingers, and the macro fixture held 609.
+   PSP evaluation takes most of the fixture's CPU time. ``tools/merge_fingers.py`` now merges the fingers of one
+   model and size whose four nets are equal (drain and source in either order) into one device with the summed
+   width, ng fingers and the junction areas and perimeters summed on the net they sit on; every capacitance
+   passes unchanged. The merged netlist (140 devices) is the one that sign-off simulates (the cell's
+   ``extracted`` key), and LVS matches it as it matches Magic's. The kit's model divides w evenly over ng and
+   takes given junction areas as they are, and its mismatch scales with the total w l, so the statistics are
+   those of the separate fingers. A single transistor of four fingers carries the same current to 1e-10 in
+   strong inversion and 0.7 % less at a gate voltage of 0.3 V (tt), where the model's finger count enters. On
+   the core's own bench at tt the merged netlist reads a phase margin of 72.67 deg, a unity-gain frequency of
+   21.1 MHz and a loop gain of 23.22 dB against 72.38 deg, 20.4 MHz and 23.02 dB with the separate fingers, and
+   takes 45.6 CPU-s against 62.7.
+
 Residue mismatch samples beyond CI's time
    Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and
    27 C, then the held code at the corner), about 30 CPU-minutes at reltol 1e-4. The 18 samples alone would
@@ -419,6 +434,24 @@ Residue gain error above 0.4 % at ss_cold, three attempts
    balance with temperature and supply is what a trim at 1.2 V and 27 C cannot remove. The row stays open
    with its three attempts. Cutting the drift needs an A1 whose gain tracks A2's over temperature, or more
    loop gain, and neither fits this build.
+
+   Where the drift comes from: the mdac_residue deck (two conversions at code 8, merged extracted core,
+   ``signoff sim ... mdac_residue --corner ss_cold --at ...``) reads +0.122/+0.094 % (banks A/B) at ss, 1.2 V,
+   -40 C, +0.084/+0.068 % at ss, 1.08 V, 27 C, and +0.521/+0.461 % at ss, 1.08 V, -40 C, with a fit residual
+   of 239, 118 and 622 uV. Neither the low supply nor the cold alone moves the gain; the two together do, and
+   the residue turns nonlinear there. VO moves by less than 1 uV in the last 10 ns before each sampling
+   instant and VX / VO stays within 1e-4 over them, so the error is static. A scratch copy of that run with every core device's vds and vdsat saved shows the tails
+   at the edge of saturation at ss, 1.08 V, -40 C: A2's tail 6 to 8 mV above vdsat, A1's main tail 23 to
+   26 mV, the CM replica's tail 13 mV into triode, while every output device keeps at least 150 mV at the
+   largest residue. The input pairs' gates sit near VCM (0.54 V) and their sources near 0.13 to 0.14 V there.
+   A single tail finger at ss, -40 C carries 0.78, 0.83, 0.88 and 0.94 of its reference at a vds of 0.10,
+   0.14, 0.20 and 0.30 V. The next attempt gives the tails headroom at 1.08 V and -40 C (wider or shorter
+   tail devices, or an input pair with a lower gate-source voltage), which changes the drawn core.
+
+   With the merged extracted core (section 1.4) the residue bench of ``make mismatch`` reads 0.4302 % at
+   ss_cold (trim code 3), 0.0677 % at tt (code 4) and 0.0565 % at ff_hot (code 6). The span at the ss_cold
+   corner itself is +0.359 % (code 0) to +0.602 % (code 15), so no code reaches below +0.36 % there, and a
+   trim aimed below a gain of 2 at 1.2 V and 27 C could not centre the drift either without a wider span.
 
 Converter and fixture banks trading places at ss_cold
    In the CI run on commit 6ef2ab6 the convert bench's fit of the converter's own residues agrees with the

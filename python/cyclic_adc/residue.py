@@ -89,6 +89,16 @@ def read_conversions(columns, time, tsamp0, count, supply):
     return conversions
 
 
+def printed_count(figures):
+    """How many conversions the mdac_residue deck printed: res_<j0> for j = 1, 2, ... in turn."""
+    count = 0
+    while f"res_{10 * (count + 1)}" in figures:
+        count += 1
+    if count == 0:
+        raise ResidueError("the deck printed no conversion (no res_10)")
+    return count
+
+
 def conversions_from_figures(figures, count, supply):
     """Conversions from the figures that the mdac_residue deck prints: res_<jk>,
     dhi_<jk>, dlo_<jk> and ref_<jk> of conversion j (from 1) and residue k."""

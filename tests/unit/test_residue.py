@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage,
-                                conversions_from_figures, decision_of, draw_spread, fit_line, read_conversions, reset_lead, residue_gain, sample,
-                                thresholds)
+                                conversions_from_figures, decision_of, draw_spread, fit_line, printed_count,
+                                read_conversions, reset_lead, residue_gain, sample, thresholds)
 
 VREF = 0.5
 
@@ -218,6 +218,15 @@ def test_deck_figures_give_the_known_gains():
     gain = residue_gain(read)
     assert gain.error_a_pct() == pytest.approx(0.3, abs=1e-6)
     assert gain.error_b_pct() == pytest.approx(-0.15, abs=1e-6)
+
+
+def test_printed_count():
+    conversions = run()
+    figures = printed(conversions)
+    assert printed_count(figures) == len(conversions) == 2
+    assert printed_count(printed(conversions[:1])) == 1
+    with pytest.raises(ResidueError, match="no conversion"):
+        printed_count({"res_20": 0.1})
 
 
 def test_deck_figures_missing_or_garbled_fail():

@@ -143,8 +143,9 @@ Two commands do all set-up and work:
 `bash .ci/run` installs the packages and then calls `make test`. While designing, `make sim-BENCH CORNER=ss_cold`
 runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, `make layout` draws the amplifier
 core into build/layout/amp_core.gds (`make layout-image` renders doc/img/amp_core_layout.png), `make crossings`
-runs the shortest block benches at the corner crossings, and `make cpu-times` prints the CPU time of each bench
-from the last whole run.
+runs the shortest block benches at the corner crossings, `make mismatch` runs the residue bench on its six
+mismatch samples a corner outside CI (about 20 to 35 CPU-minutes a sample), and `make cpu-times` prints the CPU
+time of each bench from the last whole run.
 
 ## 6. Benches and CPU time
 
@@ -190,6 +191,11 @@ of 7.05 um in two common-centroid rows inside a ring of 24 dummy units, and each
 units in common-centroid order. The reset gates' PMOS sit in their own N-wells on VCM, every block has a guard
 ring, and every port is labelled on metal in the top cell. `signoff run signoff/core.toml` checks DRC and LVS and
 runs core_loop on the extracted core. The wiring is one trunk per net in a channel with one drop per terminal.
+Magic extracts every gate finger as its own transistor (313 in the core), and PSP evaluation sets the CPU time of
+every converter bench, so `make layout` also merges the fingers of each transistor into one device with ng
+fingers, the summed width and the summed junction areas (`tools/merge_fingers.py`, 140 devices). That netlist,
+with every wire capacitance of Magic's, is the one both configurations simulate (the cell's `extracted` key), and
+LVS matches it as it matches Magic's (design notes, section 1.4).
 
 The summing nodes float through the amplify phase, so any difference between the p and n halves in their coupling
 to a switching net becomes an offset. The two nets of each pair run on neighbouring trunks between vss shields and
