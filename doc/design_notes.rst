@@ -303,9 +303,10 @@ Extracted core with every gate finger a device
 
 Residue mismatch samples beyond CI's time
    Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and
-   27 C, then the held code at the corner), about 30 CPU-minutes at reltol 1e-4. The 18 samples alone would
-   take about 9 CPU-hours, so a sample run of the residue bench stops with that reason and the mismatch row
-   stays open.
+   27 C, then the held code at the corner). The 18 samples took about 9 CPU-hours on the extracted core with
+   separate fingers, so in CI a sample run of the residue bench stops with that reason and the mismatch row
+   stays open. ``make mismatch`` runs them outside CI (section 3), at 12 to 20 CPU-minutes a sample on the
+   merged netlist.
 
 Loop probes in the extracted core
    The loop bench found its probes (Cb and the CM inputs) by instance name inside amp_core, and the extracted
