@@ -111,12 +111,8 @@ def steady_state(header, netlist, folder, phases):
     expect = [f"t_{name}" for name in probes]
     # PSP stops now and then on a timestep too small at the amplify edge (ss,
     # 1.32 V, -40 C), so such a run is repeated once at the fixture's tighter reltol.
-    try:
-        figures = spice.run("core_tran", deck, folder, header, netlist, includes=BLOCKS, overrides=overrides,
-                            control=meas, expect=expect)
-    except spice.TimestepError:
-        figures = spice.run("core_tran_tight", deck, folder, header, netlist, includes=BLOCKS,
-                            overrides=overrides + [f".option reltol={RELTOL_RETRY}"], control=meas, expect=expect)
+    figures = spice.run("core_tran", deck, folder, header, netlist, includes=BLOCKS, overrides=overrides,
+                        control=meas, expect=expect, tighter=[f".option reltol={RELTOL_RETRY}"])
     supply = float(os.environ["SIGNOFF_VDD"])
     levels = {}
     for name in phases + list(DECISIONS):

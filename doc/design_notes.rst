@@ -617,3 +617,59 @@ switch. In trial copies of the deck with the capacitor banks' PMOS wells moved f
 core's VCM-well PMOS moved to VDD as well it stopped at 0.66 us. The wells on VCM take part in the stops but
 are not their whole cause, which is not traced yet. The trials changed no committed file.
 
+
+With the merged extracted core (section 1.4) the mdac_residue deck ran through at ff, 1.32 V, -40 C and read
++0.081 / +0.072 % with a fit residual of 67 uV. At ss, 1.32 V, -40 C it still stopped at node vcm, now at
+0.96 us (``signoff sim build/crossings/adc.toml mdac_residue --corner ss_hv_cold,ff_hv_cold``).
+
+3. Mismatch samples of the residue gain
+=======================================
+
+``make mismatch`` ran the residue bench on the six mismatch samples of each corner, outside CI, on commit
+d8cbf5c (merged extracted core, other blocks schematic, fixed seeds). Every sample trims on its own tester run
+at 1.2 V and 27 C and then converts at the corner with its code held. The table below gives the trim code, the
+error after trim (worse bank) and the sample's tester span, the worse bank's error at codes 0 and 15 at 1.2 V
+and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt code, error %, span %
+     - ss_cold code, error %, span %
+     - ff_hot code, error %, span %
+   * - nominal
+     - 4, 0.0677
+     - 3, 0.4302
+     - 6, 0.0565
+   * - 1
+     - 3, 0.0548, -0.126 to +0.284
+     - 3, 0.4541, -0.076 to +0.275
+     - 5, 0.0777, -0.184 to +0.291
+   * - 2
+     - 7, 0.0373, -0.233 to +0.197
+     - 7, 0.3996, -0.183 to +0.178
+     - 8, 0.0736, -0.293 to +0.203
+   * - 3
+     - 4, 0.0335, -0.130 to +0.247
+     - 3, 0.1826, -0.084 to +0.240
+     - 7, 0.0356, -0.180 to +0.256
+   * - 4
+     - 5, 0.0225, -0.137 to +0.270
+     - 4, 0.4781, -0.086 to +0.262
+     - 6, 0.0606, -0.199 to +0.276
+   * - 5
+     - 5, 0.0449, -0.165 to +0.220
+     - 4, 0.7243, -0.124 to +0.212
+     - 6, 0.1110, -0.215 to +0.248
+   * - 6
+     - 4, 0.0346, -0.094 to +0.304
+     - 1, 0.5648, -0.050 to +0.296
+     - 5, 0.0766, -0.148 to +0.305
+
+Every tt and ff_hot sample meets 0.4 %, with 0.111 % the worst. At ss_cold four of the six samples miss, from
+0.4541 to 0.7243 %, and one reads 0.1826 %. At tt the samples spread by 0.045 % about the nominal, at ss_cold
+by 0.54 %. No sample's code lies at an end of the range, so the span does not limit them. The ss_cold spread
+comes with the drift of the nominal miss (section 1.5), and the devices found near the edge of saturation at
+1.08 V and -40 C would explain a gain that mismatch moves by tenths of a percent, but that link is not shown
+yet. The row gain_error_mismatch stays open until the drift is removed.

@@ -249,14 +249,8 @@ def simulate(name, inputs, folder, header, netlist, vdd):
     deck = spice.read(os.path.join(spice.ROOT, "benches", "comparator.sp"))
 
     # a run that stops on a timestep too small is repeated with a shorter ceiling
-    for tmax in ("2n", "0.5n"):
-        try:
-            spice.run(name, deck, run_folder, header, netlist, includes=("spice/mdac.sp",),
-                      overrides=overrides + [f".param tmax_tran={tmax}"])
-            break
-        except spice.TimestepError:
-            if tmax == "0.5n":
-                raise
+    spice.run(name, deck, run_folder, header, netlist, includes=("spice/mdac.sp",),
+              overrides=overrides, tighter=[".param tmax_tran=0.5n"])
 
     waves = read_waves(os.path.join(run_folder, "comparator_waves.txt"))
     found = cycles(waves, vdd)

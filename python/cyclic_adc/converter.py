@@ -58,7 +58,8 @@ def converter_job(name, folder, header, netlist, code, vin, ramp_s):
     expect = ["power_analog_mw", "tsamp0_ns"] + [f"{name}_{index}" for index in range(1, len(vin) + 1)
                                                  for name in ("code", "valid_ns")]
     return dict(name=name, deck_text=body, folder=folder, header=header, netlist=netlist, includes=PARENTS,
-                overrides=overrides, control=waves_control(name, WAVES), expect=expect)
+                overrides=overrides, control=waves_control(name, WAVES), expect=expect,
+                tighter=[f".param reltol_tran={RELTOL_RETRY}"])
 
 
 WAVES = {"vo": "v(xadc.vop) - v(xadc.von)", "vi": "v(vinp) - v(vinn)", "vr": "v(vrefp) - v(vrefn)",
@@ -88,22 +89,7 @@ def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, ru
     shares = [part for part in np.array_split(vin, runs) if part.size]
     jobs = [converter_job(f"{name}_{index}", folder, header, netlist, code, part, ramp_s)
             for index, part in enumerate(shares, start=1)]
-    results = spice.run_all(jobs, keep=(spice.TimestepError,))
-
-    # PSP on this kit stops now and then on a timestep too small; a run that
-    # does is repeated once at the tighter reltol that clears it.
-    again = [index for index, result in enumerate(results) if isinstance(result, spice.TimestepError)]
-    if again:
-        retries = []
-        for index in again:
-            job = dict(jobs[index])
-            job["name"] = job["name"] + "_tight"
-            job["overrides"] = list(job["overrides"]) + [f".param reltol_tran={RELTOL_RETRY}"]
-            job["control"] = waves_control(job["name"], WAVES)
-            retries.append(job)
-        for index, figures, job in zip(again, spice.run_all(retries), retries):
-            results[index] = figures
-            jobs[index] = job
+    results = spice.run_all(jobs)
     for job, figures, part in zip(jobs, results, shares):
         check_valid_times(job["name"], figures, part.size)
     codes = np.concatenate([[figures[f"code_{index}"] for index in range(1, part.size + 1)]
@@ -115,7 +101,7 @@ def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, ru
     for job, figures, part in zip(jobs, results, shares):
         time, columns = read_waves(folder, job["name"])
         conversions += read_conversions(columns, time, figures["tsamp0_ns"] * 1e-9, part.size, supply)
-    return ConverterRun(codes, power, reversals, len(again), conversions)
+    return ConverterRun(codes, power, reversals, sum(figures["runs_repeated"] for figures in results), conversions)
 
 
 def logic_power_uw():

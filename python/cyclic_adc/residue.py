@@ -312,8 +312,12 @@ def read_waves(folder, name):
     return time, {key[2:] if key.startswith("w_") else key: np.real(value) for key, value in columns.items()}
 
 
-def fixture_job(name, folder, header, netlist, codes, inputs=INPUTS, reltol=None):
-    """One fixture run converting every input at each code in turn."""
+RELTOL_RETRY = 5e-5
+
+
+def fixture_job(name, folder, header, netlist, codes, inputs=INPUTS):
+    """One fixture run converting every input at each code in turn; a run that
+    stops on a timestep too small is repeated at the tighter reltol that clears it."""
     plan = [(code, vin) for code in codes for vin in inputs]
     if not 1 <= len(plan) <= MAX_CONVERSIONS:
         raise spice.BenchError(f"the fixture takes one to {MAX_CONVERSIONS} conversions a run, not {len(plan)}")
@@ -324,15 +328,14 @@ def fixture_job(name, folder, header, netlist, codes, inputs=INPUTS, reltol=None
                  ".param " + " ".join(f"vin{index}={vin:.6f}" for index, (_, vin) in enumerate(plan)),
                  ".param " + " ".join(f"code{index}={code}" for index, (code, _) in enumerate(plan)),
                  ".save " + " ".join(f"v(xadc.{node})" for node in CLOSINGS)]
-    if reltol is not None:
-        overrides.append(f".param reltol_tran={reltol}")
     control = ["let tsamp0_ns = tsamp0 * 1e9", 'echo "tsamp0_ns = $&tsamp0_ns"']
     control += waves_control(name, dict(WAVES, **{node: f"v(xadc.{node})" for node in CLOSINGS}))
     control += [f"let cap_{index} = {probe} * 1e18" for index, probe in enumerate(CAP_PROBES)]
     control += [f'echo "cap_{index}_af = $&cap_{index}"' for index in range(len(CAP_PROBES))]
     expect = ("tsamp0_ns",) + tuple(f"cap_{index}_af" for index in range(len(CAP_PROBES)))
     return dict(name=name, deck_text=spice.read(os.path.join(spice.ROOT, DECK)), folder=folder, header=header,
-                netlist=netlist, overrides=overrides, control=control, expect=expect)
+                netlist=netlist, overrides=overrides, control=control, expect=expect,
+                tighter=[f".param reltol_tran={RELTOL_RETRY}"])
 
 
 @dataclass
@@ -358,24 +361,11 @@ def read_fixture(job, figures, codes, supply, inputs=INPUTS):
     return FixtureRun(gains, conversions, lead, caps)
 
 
-RELTOL_RETRY = 5e-5
-
-
 def run_fixtures(runs, folder, netlist):
-    """Fixture runs side by side, each (name, header, codes, supply); returns a FixtureRun each.
-
-    PSP on this kit stops now and then on a timestep too small; a run that
-    does is repeated once at the tighter reltol that clears it."""
+    """Fixture runs side by side, each (name, header, codes, supply); returns a FixtureRun each."""
     jobs = [fixture_job(name, folder, header, netlist, codes) for name, header, codes, _ in runs]
-    results = spice.run_all(jobs, keep=(spice.TimestepError,))
-    again = [index for index, result in enumerate(results) if isinstance(result, spice.TimestepError)]
-    if again:
-        retries = [fixture_job(runs[index][0] + "_tight", folder, runs[index][1], netlist, runs[index][2],
-                               reltol=RELTOL_RETRY) for index in again]
-        for index, figures, job in zip(again, spice.run_all(retries), retries):
-            results[index], jobs[index] = figures, job
     return [read_fixture(job, figures, codes, supply)
-            for job, figures, (_, _, codes, supply) in zip(jobs, results, runs)]
+            for job, figures, (_, _, codes, supply) in zip(jobs, spice.run_all(jobs), runs)]
 
 
 TRIM_VDD = 1.2

@@ -137,10 +137,10 @@ def _finish(name, folder, process, expect, timeout_s):
 
 
 def run(name, deck_text, folder, header, netlist, includes=(), overrides=(), control=(), expect=(),
-        timeout_s=None):
+        timeout_s=None, tighter=()):
     """Runs a bench deck in folder and returns what it printed as `name = number`."""
     job = dict(name=name, deck_text=deck_text, folder=folder, header=header, netlist=netlist, includes=includes,
-               overrides=overrides, control=control, expect=expect)
+               overrides=overrides, control=control, expect=expect, tighter=tighter)
     return run_all([job], timeout_s)[0]
 
 
@@ -148,8 +148,32 @@ def run_all(jobs, timeout_s=None, keep=()):
     """Runs several decks side by side (each one thread) and returns their figures in order.
     A failure of a kind listed in keep is returned in place of the figures; any other is raised.
 
+    PSP on this kit stops now and then on a timestep too small. A job that
+    names override lines under 'tighter' (a smaller reltol or step ceiling) is
+    then run once more with them, as NAME_tight with its own deck and log; its
+    control block is unchanged, so what it writes keeps the first run's names.
+    Every result holds runs_repeated, 1 for such a run and 0 otherwise.
+
     The runs have no wall-clock limit of their own by default: sign-off limits each bench's
     minutes, and under load a run's wall time says little about the run."""
+    results = _run_side_by_side(jobs, timeout_s, tuple(keep))
+    again = [index for index, result in enumerate(results)
+             if isinstance(result, TimestepError) and jobs[index].get("tighter")]
+    if again:
+        repeats = [dict(jobs[index], name=jobs[index]["name"] + "_tight", tighter=(),
+                        overrides=list(jobs[index].get("overrides", ())) + list(jobs[index]["tighter"]))
+                   for index in again]
+        for index, result in zip(again, _run_side_by_side(repeats, timeout_s, tuple(keep))):
+            if isinstance(result, dict):
+                result["runs_repeated"] = 1
+            results[index] = result
+    for result in results:
+        if isinstance(result, dict):
+            result.setdefault("runs_repeated", 0)
+    return results
+
+
+def _run_side_by_side(jobs, timeout_s, keep):
     # ngspice reads .spiceinit as it starts, so it is written once, before any run
     for folder in {job["folder"] for job in jobs}:
         write_spiceinit(folder)
@@ -158,16 +182,17 @@ def run_all(jobs, timeout_s=None, keep=()):
         for job in jobs:
             job = dict(job)
             expect = job.pop("expect", ())
-            started.append((job["name"], job["folder"], _start(**job), expect))
+            kept = keep + (TimestepError,) if job.pop("tighter", None) else keep
+            started.append((job["name"], job["folder"], _start(**job), expect, kept))
         results = []
-        for name, folder, process, expect in started:
+        for name, folder, process, expect, kept in started:
             try:
                 results.append(_finish(name, folder, process, expect, timeout_s))
-            except tuple(keep) as error:
+            except kept as error:
                 results.append(error)
         return results
     finally:
-        for _, _, process, _ in started:
+        for _, _, process, _, _ in started:
             if process.poll() is None:
                 process.kill()
                 process.wait()

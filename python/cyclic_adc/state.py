@@ -15,7 +15,7 @@ import numpy as np
 
 from . import spice
 from .netlist import NetlistError, detach_instance, rename_terminal, rename_where
-from .residue import RELTOL_RETRY, fixture_job, sample
+from .residue import fixture_job, sample
 
 OP_LIMIT_MV = 20.0
 OFFSETS_S = {"amplify": 89.5e-9, "reset": -10.5e-9}      # from the sampling edge of each conversion
@@ -59,17 +59,14 @@ def steady_state(header, netlist, folder, codes):
     codes = tuple(codes)
     probes = dict(NODES, **LATCHED, **LEVELS)
 
-    def steady_job(name, reltol=None):
-        job = fixture_job(name, folder, header, netlist, codes, inputs=(0.0,), reltol=reltol)
+    def steady_job(name):
+        job = fixture_job(name, folder, header, netlist, codes, inputs=(0.0,))
         job["overrides"] = job["overrides"] + [".save " + " ".join(dict.fromkeys(probes.values()))]
         job["control"] = job["control"] + [f"let s_{key} = {vector}" for key, vector in probes.items()]
         job["control"].append("wrdata steady_nodes.txt " + " ".join(f"s_{key}" for key in probes))
         return job
 
-    # a run that stops on a timestep too small is repeated once, as in the fixture runs
-    figures = spice.run_all([steady_job("steady")], keep=(spice.TimestepError,))[0]
-    if isinstance(figures, spice.TimestepError):
-        figures = spice.run_all([steady_job("steady_tight", RELTOL_RETRY)])[0]
+    figures = spice.run_all([steady_job("steady")])[0]
     time, columns = read_columns(os.path.join(folder, "steady_nodes.txt"))
     supply = float(os.environ["SIGNOFF_VDD"])
     tsamp0 = figures["tsamp0_ns"] * 1e-9

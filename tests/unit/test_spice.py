@@ -31,6 +31,12 @@ elif name == "first":
     sys.exit(3)
 elif name == "stuck":
     time.sleep(30)
+elif name.startswith("flaky"):
+    if ".option tight" in open(deck).read():
+        print("figure = 5")
+    else:
+        print("doAnalyses: TRAN:  Timestep too small; time = 1e-07")
+        sys.exit(1)
 else:
     print("Error: no such deck")
 """
@@ -50,9 +56,9 @@ def fake_ngspice(tmp_path, monkeypatch):
     return str(folder)
 
 
-def job(name, folder, expect=("figure",)):
+def job(name, folder, expect=("figure",), tighter=()):
     return dict(name=name, deck_text="* deck\n.control\n.endc\n.end\n", folder=folder, header="", netlist="cells.spice",
-                expect=expect)
+                expect=expect, tighter=tighter)
 
 
 def test_runs_side_by_side_do_not_stall(fake_ngspice):
@@ -66,3 +72,21 @@ def test_time_out_and_failure_are_errors(fake_ngspice):
         spice.run_all([job("stuck", fake_ngspice)], timeout_s=1)
     with pytest.raises(spice.BenchError, match="failed"):
         spice.run_all([job("other", fake_ngspice)], timeout_s=5)
+
+
+def test_timestep_stop_is_repeated_once_with_the_tighter_lines(fake_ngspice):
+    results = spice.run_all([job("flaky", fake_ngspice, tighter=[".option tight"]), job("second", fake_ngspice)],
+                            timeout_s=20)
+    assert [result["figure"] for result in results] == [5, 2]
+    assert [result["runs_repeated"] for result in results] == [1, 0]
+    assert os.path.exists(os.path.join(fake_ngspice, "flaky_tight.log"))
+    assert ".option tight" not in open(os.path.join(fake_ngspice, "flaky.sp")).read()
+
+
+def test_timestep_stop_without_or_after_a_repeat_fails(fake_ngspice):
+    with pytest.raises(spice.TimestepError):
+        spice.run_all([job("flaky", fake_ngspice)], timeout_s=20)
+    with pytest.raises(spice.TimestepError):
+        spice.run_all([job("flaky_again", fake_ngspice, tighter=[".option loose"])], timeout_s=20)
+    kept = spice.run_all([job("flaky_kept", fake_ngspice)], timeout_s=20, keep=(spice.TimestepError,))
+    assert isinstance(kept[0], spice.TimestepError)
