@@ -299,7 +299,10 @@ Extracted core with every gate finger a device
    strong inversion and 0.7 % less at a gate voltage of 0.3 V (tt), where the model's finger count enters. On
    the core's own bench at tt the merged netlist reads a phase margin of 72.67 deg, a unity-gain frequency of
    21.1 MHz and a loop gain of 23.22 dB against 72.38 deg, 20.4 MHz and 23.02 dB with the separate fingers, and
-   takes 45.6 CPU-s against 62.7.
+   takes 45.6 CPU-s against 62.7. In the CI run on commit 76ef34e the converter's sign-off took 208 CPU-minutes
+   against 503 on commit 6e6de0a, and the whole run 37.5 minutes against 80. The residue bench reads 0.4302 %
+   at ss_cold (trim code 3) where it read 0.4584 % (code 2), the phase margins move by less than 0.7 deg, and the
+   noise by less than 2 uV.
 
 Residue mismatch samples beyond CI's time
    Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and

@@ -35,25 +35,26 @@ The signal path and the control are shown below.
 ## 2. Results
 
 The table gives each row of the specification with its figures from one whole run of `.ci/run` on a clean clone
-of commit 6e6de0a, which ended SIGNOFF OPEN for the converter, with every open row listed in `signoff/pending`,
+of commit 76ef34e, which ended SIGNOFF OPEN for the converter, with every open row listed in `signoff/pending`,
 and SIGNOFF PASS for the core. Every figure comes from transistor simulations in which the amplifier core is the
-netlist extracted from its drawn layout and the other blocks are schematics with estimated wire loads. The
+netlist extracted from its drawn layout (with each transistor's fingers merged) and the other blocks are schematics
+with estimated wire loads. The
 real-number model is not built yet.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Residue gain error after trim | at most 0.4 % | 0.4584 %, missed (trim code 2; tt 0.0583 at code 3, ff_hot 0.0795 at code 4) | ss_cold | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run: each sample re-trims at about 30 CPU-minutes | | residue | pending |
-| Residue gain error before trim (reported) | none | 0.0946 % at tt, 0.5660 % at ss_cold, 0.0213 % at ff_hot (code 8); codes 0 and 15 read -0.086 and +0.248 % at tt | | residue | extracted core |
-| Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.604 ns at ff_hot (tt 0.811, ss_cold 1.000) | | residue | extracted core |
-| Phase margin, active-feedback loop | at least 55 deg | 66.75 deg at ss_cold, code 15 (tt 70.55, ff_hot 68.48; 71.81 at the trimmed code 2) | | loop | extracted core |
-| Phase margin, A2 loop | at least 45 deg | 89.78 deg at ff_hot (tt 92.27, ss_cold 91.91) | | loop | extracted core |
-| Phase margin, CM loops | at least 45 deg | 85.28 deg at tt (ss_cold 88.53, ff_hot 87.44) | | loop | extracted core |
-| Phase margin, core alone with its load (core.toml) | at least 55 deg | 70.93 deg at ff_hot (tt and ss_cold up to 73.26), 73.02 deg at ss, 1.32 V, -40 C (own row) | | core_loop | extracted core |
+| Residue gain error after trim | at most 0.4 % | 0.4302 %, missed (trim code 3; tt 0.0677 at code 4, ff_hot 0.0565 at code 6) | ss_cold | residue | extracted core |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI; `make mismatch` on d8cbf5c: 0.7243 % at ss_cold sample 5, four of six ss_cold samples missed (tt 0.0548, ff_hot 0.1110 worst) | ss_cold | residue | extracted core, pending |
+| Residue gain error before trim (reported) | none | 0.0547 % at tt, 0.5201 % at ss_cold, 0.0207 % at ff_hot (code 8); codes 0 and 15 read -0.109 and +0.212 % at tt | | residue | extracted core |
+| Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.987) | | residue | extracted core |
+| Phase margin, active-feedback loop | at least 55 deg | 67.07 deg at ss_cold, code 15 (tt 70.85, ff_hot 68.66; 70.13 at code 8) | | loop | extracted core |
+| Phase margin, A2 loop | at least 45 deg | 89.63 deg at ff_hot (tt 92.29, ss_cold 91.68) | | loop | extracted core |
+| Phase margin, CM loops | at least 45 deg | 85.96 deg at tt (ss_cold 88.72, ff_hot 88.21) | | loop | extracted core |
+| Phase margin, core alone with its load (core.toml) | at least 55 deg | 71.11 deg at ff_hot (tt 72.67, ss_cold 73.82), 73.43 deg at ss, 1.32 V, -40 C (own row) | | core_loop | extracted core |
 | Eight DC inputs after power-up, reset code | at most 1 LSB | 0 LSB (codes 13, 46, 79, 112, 145, 178, 211, 243) | tt | power_up | extracted core |
-| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 3, 2 and 4 at tt, ss_cold and ff_hot) | | convert | extracted core |
+| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 4, 3 and 6 at tt, ss_cold and ff_hot) | | convert | extracted core |
 | Supply power, comparators and logic included | at most 1.2 mW | 0.913 mW (analog 0.893, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
-| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 460.8 uV (tt 421.6, ss_cold 410.4) | ff_hot | noise | extracted core |
+| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 459.2 uV (tt 420.5, ss_cold 409.7) | ff_hot | noise | extracted core |
 | Comparator threshold error from +/-125 mV (own row) | at most 62.5 mV | 3.01 mV at tt (ss_cold 3.00, ff_hot 2.71), tt samples 6.0 to 21.0 mV | | comparator | schematic |
 | Comparator decision time (own row) | at most 2.5 ns | 1.48 ns at ss_cold (tt 0.90, ff_hot 0.61) | | comparator | schematic |
 | DNL, missing codes, SNDR | 0.5 LSB, 0, 46 dB | not measured | | model | model not built |
@@ -62,20 +63,21 @@ real-number model is not built yet.
 | Flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 45.95 ns, 0.126 ns | slow and fast | flow | routed netlist |
 | Core DRC errors, LVS (core.toml) | 0, match | 0, match | | drc, lvs | drawn core |
 
-The gain error at ss_cold is the drift of the active-feedback balance from the trim conditions (1.2 V, 27 C) to
-1.08 V and -40 C. The tester at ss, 1.2 V, 27 C places both banks within 0.03 % of each other at every code, and
-from there both gain +0.40 to +0.45 % (design notes, section 1.5). On the previous layout the clock nets coupled
-8 to 17 fF into the CM control nodes, which gave each bank's amplify phase its own output common mode, pushed the
-noise at ff_hot to 546 uV and bent bank B's reference term by 1.4 % at ss_cold. The shielded layout of this build
-removes both.
+The gain error at ss_cold is a drift from the trim conditions (1.2 V, 27 C) that appears only where the low
+supply and the cold meet. At ss the mdac_residue deck reads +0.12 % at 1.2 V and -40 C, +0.08 % at 1.08 V and
+27 C, and +0.52 % at 1.08 V and -40 C (code 8), where the residue also turns nonlinear. There the amplifier tails
+sit within 6 to 26 mV of the edge of saturation and the CM replica's tail is in triode, and under mismatch the
+trimmed error spreads from 0.18 to 0.72 % (design notes, sections 1.5 and 3). No trim code reaches below
++0.36 % at the ss_cold corner itself.
 
-The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.162 at the
-trimmed code (1.128 and 1.330 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.927 whose local
-slope varies by 1.6 % over VO = +/-0.5 V at tt and ff_hot and 2.3 % at ss_cold, with VO - VX up to 49 mV. The convert bench's fit of the converter's own
-residues reads higher than the fixture by 0.13 and 0.03 % (banks A and B) at tt, 0.18 and 0.15 % at ss_cold and
-0.13 and 0.03 % at ff_hot. The banks no longer trade places at ss_cold, but there the converter's own residue gain
-reads +0.64 and +0.55 % against the fixture's +0.46 and +0.40 %, so the fixture understates the ss_cold miss. The curves
-below come from the CI run on commit f629972, with the earlier fixtures and the schematic core.
+The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.165 at the
+trimmed code 4 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose
+local slope varies by 1.8 % over VO = +/-0.5 V at tt, 1.5 % at ff_hot and 2.1 % at ss_cold, with VO - VX up to
+48 mV. The convert bench's fit of the converter's own residues reads higher than the fixture by 0.14 and 0.03 %
+(banks A and B) at tt, 0.21 and 0.15 % at ss_cold and 0.11 and 0.03 % at ff_hot. At ss_cold the converter's own
+residue gain reads +0.64 and +0.54 % against the fixture's +0.43 and +0.39 %, so the fixture understates the
+ss_cold miss. The curves below come from the CI run on commit f629972, with the earlier fixtures and the
+schematic core.
 
 ![Loop gains at tt](doc/img/loop_gain_tt.png)
 
@@ -153,28 +155,30 @@ Every bench that feeds a row runs the analog macro itself as its fixture: the bi
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
 come from bench sources, and in power_up and convert the logic runs in d_cosim. IREF reaches the macro over 1 pF
 of pin and line capacitance in every bench. The table below gives the CPU time of each run as the benches
-printed it (cpu_s) in the CI run of commit 6e6de0a. That run took 80 minutes (4801 s) on 8 cores and 503
-CPU-minutes for the converter's sign-off, with the core's sign-off beside it.
+printed it (cpu_s) in the CI run of commit 76ef34e. That run took 37.5 minutes on 8 cores and 208 CPU-minutes
+for the converter's sign-off, with the core's sign-off beside it.
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 29 min at tt, 47 and 50 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
-| convert | 3 | 57 to 59 min | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
-| loop | 3 | 37 to 53 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
-| power_up | 1 | 33 min | eight DC inputs on two converters from a 1 us supply ramp |
-| noise | 3 (at 125 C) | 3.5 to 4 min | a steady state and .noise |
-| comparator | 3 corners and 6 tt samples | 2 to 4 min | input staircases through the mux on both comparators |
-| core_loop (core.toml) | 4 | 1.1 to 2.5 min | the macro to a steady amplify phase, then .ac of the core |
+| residue | 3 corners (mismatch samples stop, see pending) | 12 min at tt, 20 and 21 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | 23 to 26 min | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
+| loop | 3 | 16 to 17 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
+| power_up | 1 | 14 min | eight DC inputs on two converters from a 1 us supply ramp |
+| noise | 3 (at 125 C) | 2 min | a steady state and .noise |
+| comparator | 3 corners and 6 tt samples | 1 to 2 min | input staircases through the mux on both comparators |
+| core_loop (core.toml) | 4 | under 1 min | the macro to a steady amplify phase, then .ac of the core |
 | flow | 1 | 3 min (wall) | synthesis, place and route of the logic |
 
-The macro fixture costs about 200 CPU-s per simulated microsecond at reltol 1e-4. At 5e-4 and 1e-3 it stops now
-and then on a timestep too small (design notes, section 1.4), so CI takes well over its aim of 30 minutes and the
-residue mismatch samples are not run. Both items are in `signoff/pending`. The runs of one bench go side by side,
-each ngspice writing straight to its log; until this build a second run stalled once its output pipe filled,
-so most of the benches ran their runs one after the other. In the run above sign-off started residue, loop and
-power_up ahead of convert, although the configuration lists convert first, so the convert runs at ss_cold and
-ff_hot started late and set the end of the run. A run has no
-wall-clock limit of its own; sign-off's minutes for each bench bound it.
+The macro fixture costs about 80 CPU-s per simulated microsecond at reltol 1e-4 since the extracted core
+simulates each transistor as one multi-finger device (design notes, section 1.4), against about 200 before.
+At 5e-4 and 1e-3 it stops now and then on a timestep too small, so every run that stops is repeated once at a
+tighter setting (reltol 5e-5 for the fixtures and core_loop, 1e-4 for the converter runs, a 0.5 ns step ceiling
+for the comparator), and the converter benches print how many runs were repeated. CI still takes more than its aim of 30
+minutes, and the 18 residue mismatch samples, at 12 to 20 CPU-minutes each, run only under `make mismatch`.
+Both items are in `signoff/pending`. The runs of one bench go side by side, each ngspice writing straight to
+its log. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
+so the convert runs set the end of the run. A run has no wall-clock limit of its own; sign-off's minutes for
+each bench bound it.
 
 The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
 hand, and the second is the transient that the residue, convert and loop benches run. On its own, mdac_residue
