@@ -444,13 +444,39 @@ Residue gain error above 0.4 % at ss_cold, three attempts
    -40 C, +0.084/+0.068 % at ss, 1.08 V, 27 C, and +0.521/+0.461 % at ss, 1.08 V, -40 C, with a fit residual
    of 239, 118 and 622 uV. Neither the low supply nor the cold alone moves the gain; the two together do, and
    the residue turns nonlinear there. VO moves by less than 1 uV in the last 10 ns before each sampling
-   instant and VX / VO stays within 1e-4 over them, so the error is static. A scratch copy of that run with every core device's vds and vdsat saved shows the tails
-   at the edge of saturation at ss, 1.08 V, -40 C: A2's tail 6 to 8 mV above vdsat, A1's main tail 23 to
-   26 mV, the CM replica's tail 13 mV into triode, while every output device keeps at least 150 mV at the
-   largest residue. The input pairs' gates sit near VCM (0.54 V) and their sources near 0.13 to 0.14 V there.
-   A single tail finger at ss, -40 C carries 0.78, 0.83, 0.88 and 0.94 of its reference at a vds of 0.10,
-   0.14, 0.20 and 0.30 V. The next attempt gives the tails headroom at 1.08 V and -40 C (wider or shorter
-   tail devices, or an input pair with a lower gate-source voltage), which changes the drawn core.
+   instant and VX / VO stays within 1e-4 over them, so the error is static.
+
+   The amplifier tails were the first suspect. At ss, 1.08 V, -40 C A2's tail sits 6 to 8 mV above vdsat, A1's
+   main tail 23 to 26 mV, and the CM replica's tail 13 mV into triode, while every output device keeps at least
+   150 mV. But A1 and A2 lose gain together there: in the transient at VO near 0.12 V they read 43.41 and 40.14
+   against 47.14 and 43.66 at 1.2 V, -40 C, a ratio of 1.0815 against 1.0797, so the tails do not explain it.
+
+   The cause is the reset. The differential shorts across A1's inputs (XRDI, a tg1) and across A2's inputs
+   (XRDS, a tg4) are transmission gates at mid-rail with their PMOS wells on VCM, and at ss their on-resistance
+   grows from 6.1 and 0.80 kohm at 1.2 V, 27 C to 27.2 and 3.26 kohm at 1.08 V, -40 C (13.2 and 1.66 kohm at
+   1.08 V, 27 C, 9.0 and 1.13 kohm at 1.2 V, -40 C). The reset ends about 9 ns after the edge at ss_cold.
+   XRDI then leaves 0.06 to 0.09 mV across A1's inputs, A1 holds VO about 0.38 mV off against XRDO, and while
+   VO and VX collapse XRDS carries charge onto Ca and Cb that it drains with a time constant near 3.4 ns. The
+   differential charge left on A2's input, q = (sp2 - sn2) - b (VO - VX) with b = 0.377, follows the previous
+   residue at ss_cold (+0.49 mV after -0.451 V, +0.20 mV after -0.122 V, -0.43 mV after +0.451 V), and stays at
+   +0.02 to +0.04 mV at 1.2 V, -40 C. Since a stage's input is the previous residue, that memory reads as
+   gain, about 2.9 mV per volt on VO or +0.14 % of 2, and because q saturates and the first residue after the
+   long tracking reset carries none, it also reads as nonlinearity. With an ideal 100 ohm switch added beside
+   each of the four differential shorts (a diagnostic copy only), the schematic core at ss_cold reads
+   +0.049/+0.037 % instead of +0.201/+0.172 %, and the extracted core +0.098/+0.073 % instead of
+   +0.521/+0.461 %.
+
+   Fourth attempt: XRDI became a tg4 and XRDS a gate with three times the tg4's PMOS (48 um in 12 fingers,
+   about 1.2 kohm at mid-rail at ss_cold), and the layout follows. On the schematic core the mdac_residue deck
+   at ss_cold now reads +0.086/+0.069 %, within 0.02 % of ss, 1.2 V, -40 C (+0.068/+0.051 %), and tt and
+   ff_hot move by 0.026 % or less. On the drawn and extracted core the residue bench
+   (``signoff sim ... residue --corner tt,ss_cold,ff_hot``) reads 0.1827 % at ss_cold (trim code 4, untrimmed
+   0.2485 % at code 8), 0.0541 % at tt (code 5) and 0.0599 % at ff_hot (code 7), so the row is met at every
+   corner. The rest of the cold drift comes from the output shorts XRDO and XRDX. Widening them as well was
+   tried on the schematic: XRDX alone made it worse (+0.34 %), because VX then collapsed ahead of VO and XRDS
+   built up about 6.5 mV, and both together stopped ngspice on a timestep too small at ss_cold. The wider XRDI
+   injects more charge, which raises the residue offsets from about 0.03 to about 0.28 mV and leaves the gain
+   as it is.
 
    With the merged extracted core (section 1.4) the residue bench of ``make mismatch`` reads 0.4302 % at
    ss_cold (trim code 3), 0.0677 % at tt (code 4) and 0.0565 % at ff_hot (code 6). The span at the ss_cold
