@@ -466,17 +466,27 @@ Residue gain error above 0.4 % at ss_cold, three attempts
    +0.049/+0.037 % instead of +0.201/+0.172 %, and the extracted core +0.098/+0.073 % instead of
    +0.521/+0.461 %.
 
-   Fourth attempt: XRDI became a tg4 and XRDS a gate with three times the tg4's PMOS (48 um in 12 fingers,
-   about 1.2 kohm at mid-rail at ss_cold), and the layout follows. On the schematic core the mdac_residue deck
-   at ss_cold now reads +0.086/+0.069 %, within 0.02 % of ss, 1.2 V, -40 C (+0.068/+0.051 %), and tt and
-   ff_hot move by 0.026 % or less. On the drawn and extracted core the residue bench
-   (``signoff sim ... residue --corner tt,ss_cold,ff_hot``) reads 0.1827 % at ss_cold (trim code 4, untrimmed
-   0.2485 % at code 8), 0.0541 % at tt (code 5) and 0.0599 % at ff_hot (code 7), so the row is met at every
-   corner. The rest of the cold drift comes from the output shorts XRDO and XRDX. Widening them as well was
-   tried on the schematic: XRDX alone made it worse (+0.34 %), because VX then collapsed ahead of VO and XRDS
-   built up about 6.5 mV, and both together stopped ngspice on a timestep too small at ss_cold. The wider XRDI
-   injects more charge, which raises the residue offsets from about 0.03 to about 0.28 mV and leaves the gain
-   as it is.
+   Fourth attempt, tried and not kept: XRDI became a tg4 and XRDS a gate with three times the tg4's PMOS
+   (48 um in 12 fingers, about 1.2 kohm at mid-rail at ss_cold), with the layout following. On the schematic
+   core the mdac_residue deck at ss_cold read +0.086/+0.069 %, within 0.02 % of ss, 1.2 V, -40 C
+   (+0.068/+0.051 %), and tt and ff_hot moved by 0.026 % or less. On the drawn and extracted core the residue
+   bench (``signoff sim ... residue --corner tt,ss_cold,ff_hot`` on commit 84e69ca) read 0.1827 % at ss_cold
+   (trim code 4, untrimmed 0.2485 % at code 8), 0.0541 % at tt (code 5) and 0.0599 % at ff_hot (code 7). But
+   the CI run on that commit read a noise of 516.4 uV at ff_hot (463.96 at tt, 445.9 at ss_cold) against the
+   limit of 500, where the shorts as they were read 459.2. The amplify phase's part grew from 511 to 610 uV at
+   tt and to 714 uV at ff_hot, which points at the wider gates' off-state junctions and leakage on the summing
+   nodes in the amplify phase; that was not traced further. On the schematic at ff_hot the noise reads 480.8 uV with both shorts as they
+   were, 523.2 with only XRDS widened, 525.7 with only XRDI widened and 569.7 with both. The build therefore
+   keeps the shorts as they were, and the row stays open. A next attempt needs a short that is strong when on
+   at ss, 1.08 V, -40 C and quiet when off at ff, 125 C, for example longer gates, or a reset of the differential
+   charge that ends before the amplify phase opens.
+
+   Most of the rest of the cold drift comes from the output shorts XRDO and XRDX (with ideal switches beside
+   those too, a scratch copy of the extracted core reads +0.109/+0.080 %). Widening both as well read
+   +0.155/+0.124 % on a scratch copy of the extracted core and stopped on a timestep too small at node vcm at
+   ss_cold on the schematic, and widening XRDX alone read +0.336/+0.324 %, because VX then collapsed ahead of
+   VO and XRDS built up about 6.5 mV. The wider XRDI also injected more charge, which raised the residue
+   offsets from about 0.03 to about 0.28 mV.
 
    With the merged extracted core (section 1.4) the residue bench of ``make mismatch`` reads 0.4302 % at
    ss_cold (trim code 3), 0.0677 % at tt (code 4) and 0.0565 % at ff_hot (code 6). The span at the ss_cold
@@ -699,6 +709,6 @@ and 27 C.
 Every tt and ff_hot sample meets 0.4 %, with 0.111 % the worst. At ss_cold four of the six samples miss, from
 0.4541 to 0.7243 %, and one reads 0.1826 %. At tt the samples spread by 0.045 % about the nominal, at ss_cold
 by 0.54 %. No sample's code lies at an end of the range, so the span does not limit them. The ss_cold spread
-comes with the drift of the nominal miss (section 1.5), and the devices found near the edge of saturation at
-1.08 V and -40 C would explain a gain that mismatch moves by tenths of a percent, but that link is not shown
-yet. The row gain_error_mismatch stays open until the drift is removed.
+comes with the drift of the nominal miss, the residue memory of the differential reset shorts (section 1.5),
+whose on-resistance at mid-rail depends on the threshold of each gate. That link is likely but was not shown
+sample by sample. The row gain_error_mismatch stays open until the drift is removed.

@@ -78,15 +78,14 @@ MOS = {
     "rc2":     ("n",  2.0,   0.13, 1, "cmc2", "rst",  "vrep", "vss"),
 }
 
-# reset transmission gates: name, a, b, size (tg1, tg4 or tg4_wide)
+# reset transmission gates: name, a, b, size (tg1 or tg4)
 RESETS = [
     ("rip", "inp", "vcm", 1), ("rin", "inn", "vcm", 1), ("rsp", "sp2", "vcm", 1), ("rsn", "sn2", "vcm", 1),
     ("rop", "vop", "vcm", 4), ("ron", "von", "vcm", 4), ("rxp", "vxp", "vcm", 4), ("rxn", "vxn", "vcm", 4),
-    ("rdi", "inp", "inn", 4), ("rds", "sp2", "sn2", 12), ("rdo", "vop", "von", 4), ("rdx", "vxp", "vxn", 4),
+    ("rdi", "inp", "inn", 1), ("rds", "sp2", "sn2", 4), ("rdo", "vop", "von", 4), ("rdx", "vxp", "vxn", 4),
 ]
-TG_SIZES = {1:  ((1.0, 1), (2.0, 1)),      # NMOS (w, fingers), PMOS (w, fingers), l = 0.13 um
-            4:  ((4.0, 1), (16.0, 4)),
-            12: ((4.0, 1), (48.0, 12))}
+TG_SIZES = {1: ((1.0, 1), (2.0, 1)),       # NMOS (w, fingers), PMOS (w, fingers), l = 0.13 um
+            4: ((4.0, 1), (16.0, 4))}
 for name, a, b, size in RESETS:
     (wn, fn), (wp, fp) = TG_SIZES[size]
     MOS[name + "_n"] = ("n", wn, 0.13, fn, a, "rst", b, "vss")
@@ -159,7 +158,7 @@ MATCHED = {
 
 RESET_WELL = "vcm"
 RESET_ROWS = {   # NMOS, PMOS
-    "inp": (["rip_n", "rdi_n", "~rdi_nx", "~rin_n"], ["rip_p", "rdi_p", "rdi_px", "~rin_p"]),
+    "inp": (["rip_n", "rdi_n", "~rdi_nx", "~rin_n"], ["rip_p", "rdi_p", "~rdi_px", "~rin_p"]),
     "sp2": (["rsp_n", "rds_n", "~rds_nx", "~rsn_n"], ["rsp_p", "rds_p", "rds_px", "~rsn_p"]),
     "out": (["rop_n", "rxp_n", "rdo_n", "rdx_n", "~rdx_nx", "~rdo_nx", "~rxn_n", "~ron_n"],
             ["rop_p", "rxp_p", "rdo_p", "rdx_p", "rdx_px", "rdo_px", "~rxn_p", "~ron_p"]),

@@ -65,13 +65,8 @@ XRXN   vxn    vcm      rst rst_b vcm vss  amp_core_tg4
 * The outputs settle to vcm with a tau near 0.6 ns against the OTAs, so 3 ns
 * left 0.7 mV on VO and a memory of 0.15 % of the last residue. The shorts
 * clear the differential part directly.
-* XRDI and XRDS are wider than the other shorts. At ss, 1.08 V, -40 C a tg4 at
-* mid-rail is 3.3 kohm (1.1 kohm at 1.2 V), and with a tg1 on A1's inputs the
-* reset left sp2 - sn2 holding about 1 mV per volt of the last residue, +0.14 %
-* of gain there. Their junctions add 10 and 17 fF to each input, which leaves
-* the A1 to A2 balance where it was.
-XRDI   inp    inn      rst rst_b vcm vss  amp_core_tg4
-XRDS   sp2    sn2      rst rst_b vcm vss  amp_core_tg4_wide
+XRDI   inp    inn      rst rst_b vcm vss  amp_core_tg1
+XRDS   sp2    sn2      rst rst_b vcm vss  amp_core_tg4
 XRDO   vop    von      rst rst_b vcm vss  amp_core_tg4
 XRDX   vxp    vxn      rst rst_b vcm vss  amp_core_tg4
 
@@ -96,8 +91,3 @@ XMP    a     en_b  b     well sg13_lv_pmos w=2u   l=0.13u
 XMN    a     en    b     vss sg13_lv_nmos w=4u   l=0.13u ; clears 0.7 pF within the 3 ns reset
 XMP    a     en_b  b     well sg13_lv_pmos w=16u  l=0.13u ng=4
 .ends amp_core_tg4
-
-.subckt amp_core_tg4_wide a b en en_b well vss
-XMN    a     en    b     vss sg13_lv_nmos w=4u   l=0.13u
-XMP    a     en_b  b     well sg13_lv_pmos w=48u  l=0.13u ng=12 ; three tg4 PMOS, 1.2 kohm at mid-rail at ss_cold, where the NMOS adds little
-.ends amp_core_tg4_wide

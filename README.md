@@ -63,12 +63,12 @@ real-number model is not built yet.
 | Flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 45.95 ns, 0.126 ns | slow and fast | flow | routed netlist |
 | Core DRC errors, LVS (core.toml) | 0, match | 0, match | | drc, lvs | drawn core |
 
-The gain error at ss_cold is a drift from the trim conditions (1.2 V, 27 C) that appears only where the low
-supply and the cold meet. At ss the mdac_residue deck reads +0.12 % at 1.2 V and -40 C, +0.08 % at 1.08 V and
-27 C, and +0.52 % at 1.08 V and -40 C (code 8), where the residue also turns nonlinear. There the amplifier tails
-sit within 6 to 26 mV of the edge of saturation and the CM replica's tail is in triode, and under mismatch the
-trimmed error spreads from 0.18 to 0.72 % (design notes, sections 1.5 and 3). No trim code reaches below
-+0.36 % at the ss_cold corner itself.
+The gain error after trim is worst at ss_cold, where the code held from 1.2 V and 27 C meets 1.08 V and -40 C.
+There the differential reset shorts across A1's and A2's inputs, transmission gates at mid-rail, grow to 27 and
+3.3 kohm and leave part of each residue on A2's input for the next one, which reads as +0.3 % of residue gain
+and as nonlinearity, and under mismatch the trimmed error spreads from 0.18 to 0.72 %. Wider shorts brought
+ss_cold to 0.18 % but raised the noise at ff_hot above its limit, so they were not kept (design notes,
+sections 1.5 and 3).
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.165 at the
 trimmed code 4 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose
