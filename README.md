@@ -176,8 +176,8 @@ tighter setting (reltol 5e-5 for the fixtures and core_loop, 1e-4 for the conver
 for the comparator), and the converter benches print how many runs were repeated. CI still takes more than its aim of 30
 minutes, and the 18 residue mismatch samples, at 12 to 20 CPU-minutes each, run only under `make mismatch`.
 Both items are in `signoff/pending`. The runs of one bench go side by side, each ngspice writing straight to
-its log. Since that CI run each trim code of a fixture run has its own ngspice run, so a bench waits for its
-tester about a third as long. Alone on the machine, the residue bench at tt now takes 8 minutes and 637 CPU-s. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
+its log, and since that CI run each trim code of a fixture run has its own ngspice run, which at tt takes the
+residue bench from about 15 to 8 minutes of wall time. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
 so the convert runs set the end of the run. A run has no wall-clock limit of its own; sign-off's minutes for
 each bench bound it.
 
