@@ -57,7 +57,7 @@ def main():
     print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
     print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
-    print(f"cap_draw_spread_af = {draw_spread([caps for run in done for caps in run.caps_af]):.6f}")
+    print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
@@ -78,7 +78,7 @@ def sample(header, netlist, folder, supply):
     print(f"tester_code0_pct = {done[0].gains[0].error_pct():.4f}")
     print(f"tester_code15_pct = {done[0].gains[15].error_pct():.4f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
-    print(f"cap_draw_spread_af = {draw_spread([caps for run in done for caps in run.caps_af]):.6f}")
+    print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -343,7 +343,7 @@ class FixtureRun:
     gains: dict                  # ResidueGain for each code
     conversions: list
     reset_lead_s: float
-    caps_af: list                # probed capacitors of each ngspice run
+    caps_af: list
 
 
 def read_fixture(job, figures, codes, supply, inputs=INPUTS):
@@ -358,33 +358,14 @@ def read_fixture(job, figures, codes, supply, inputs=INPUTS):
     lead = reset_lead(time, columns["rst"], [columns[node] for node in CLOSINGS], amplify_edges(tsamp0, count),
                       supply)
     caps = [figures[f"cap_{index}_af"] for index in range(len(CAP_PROBES))]
-    return FixtureRun(gains, conversions, lead, [caps])
-
-
-def merge_runs(runs):
-    """One FixtureRun from runs of other codes on the same header, in code order."""
-    gains, conversions, caps = {}, [], []
-    for run in runs:
-        if set(run.gains) & set(gains):
-            raise ResidueError(f"codes {sorted(set(run.gains) & set(gains))} appear in two runs")
-        gains.update(run.gains)
-        conversions += run.conversions
-        caps += run.caps_af
-    return FixtureRun(gains, conversions, min(run.reset_lead_s for run in runs), caps)
+    return FixtureRun(gains, conversions, lead, caps)
 
 
 def run_fixtures(runs, folder, netlist):
-    """Fixture runs, each (name, header, codes, supply); returns a FixtureRun each.
-
-    Each code of a run goes to its own ngspice run (NAME_codeN), and all of
-    them run side by side, because the benches wait for these runs and a run
-    of three codes takes three times as long as three runs of one."""
-    parts = [(index, f"{name}_code{code}", header, code, supply)
-             for index, (name, header, codes, supply) in enumerate(runs) for code in codes]
-    jobs = [fixture_job(name, folder, header, netlist, (code,)) for _, name, header, code, _ in parts]
-    done = [read_fixture(job, figures, (code,), supply)
-            for job, figures, (_, _, _, code, supply) in zip(jobs, spice.run_all(jobs), parts)]
-    return [merge_runs([run for run, part in zip(done, parts) if part[0] == index]) for index in range(len(runs))]
+    """Fixture runs side by side, each (name, header, codes, supply); returns a FixtureRun each."""
+    jobs = [fixture_job(name, folder, header, netlist, codes) for name, header, codes, _ in runs]
+    return [read_fixture(job, figures, codes, supply)
+            for job, figures, (_, _, codes, supply) in zip(jobs, spice.run_all(jobs), runs)]
 
 
 TRIM_VDD = 1.2
@@ -417,5 +398,5 @@ def tester_data(gains):
 
 
 def draw_spread(caps):
-    """Largest difference of any probed capacitor (aF) between ngspice runs, one list of values a run."""
+    """Largest difference between runs of any probed capacitor (aF)."""
     return max(max(run[index] for run in caps) - min(run[index] for run in caps) for index in range(len(caps[0])))

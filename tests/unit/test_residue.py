@@ -4,9 +4,9 @@
 import numpy as np
 import pytest
 
-from cyclic_adc.residue import (INPUTS, Conversion, FixtureRun, ResidueError, bank_pairs, check_coverage,
-                                conversions_from_figures, decision_of, draw_spread, fit_line, merge_runs,
-                                printed_count, read_conversions, reset_lead, residue_gain, sample, thresholds)
+from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage,
+                                conversions_from_figures, decision_of, draw_spread, fit_line, printed_count,
+                                read_conversions, reset_lead, residue_gain, sample, thresholds)
 
 VREF = 0.5
 
@@ -240,16 +240,3 @@ def test_deck_figures_missing_or_garbled_fail():
     garbled = dict(figures, res_23=float("nan"))
     with pytest.raises(ResidueError, match="not numbers"):
         conversions_from_figures(garbled, 2, SUPPLY)
-
-
-def test_runs_of_single_codes_merge_in_order():
-    low = FixtureRun({0: "gain at 0"}, ["c0a", "c0b"], 0.9e-9, [[200.0, 300.0]])
-    high = FixtureRun({15: "gain at 15"}, ["c15a", "c15b"], 0.6e-9, [[200.5, 299.0]])
-    merged = merge_runs([low, high])
-    assert merged.gains == {0: "gain at 0", 15: "gain at 15"}
-    assert merged.conversions == ["c0a", "c0b", "c15a", "c15b"]
-    assert merged.reset_lead_s == 0.6e-9
-    assert merge_runs([high, low]).reset_lead_s == 0.6e-9
-    assert draw_spread(merged.caps_af) == pytest.approx(1.0)
-    with pytest.raises(ResidueError, match="two runs"):
-        merge_runs([low, low])

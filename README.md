@@ -160,7 +160,7 @@ for the converter's sign-off, with the core's sign-off beside it.
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 12 min at tt, 20 and 21 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code, each code in its own run and the runs side by side |
+| residue | 3 corners (mismatch samples stop, see pending) | 12 min at tt, 20 and 21 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
 | convert | 3 | 23 to 26 min | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
 | loop | 3 | 16 to 17 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
 | power_up | 1 | 14 min | eight DC inputs on two converters from a 1 us supply ramp |
@@ -176,8 +176,7 @@ tighter setting (reltol 5e-5 for the fixtures and core_loop, 1e-4 for the conver
 for the comparator), and the converter benches print how many runs were repeated. CI still takes more than its aim of 30
 minutes, and the 18 residue mismatch samples, at 12 to 20 CPU-minutes each, run only under `make mismatch`.
 Both items are in `signoff/pending`. The runs of one bench go side by side, each ngspice writing straight to
-its log, and since that CI run each trim code of a fixture run has its own ngspice run, which at tt takes the
-residue bench from about 15 to 8 minutes of wall time. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
+its log. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
 so the convert runs set the end of the run. A run has no wall-clock limit of its own; sign-off's minutes for
 each bench bound it.
 
