@@ -304,6 +304,14 @@ Extracted core with every gate finger a device
    at ss_cold (trim code 3) where it read 0.4584 % (code 2), the phase margins move by less than 0.7 deg, and the
    noise by less than 2 uV.
 
+Fixture runs split by trim code
+   To shorten the wait for the tester, each trim code of a fixture run was given its own ngspice run, side by
+   side (commit 0c707df). Alone on the machine the residue bench at tt then took 8 minutes and 637 CPU-s with
+   the same figures. In the CI run on commit c2bd00b, though, the tester run of code 0 alone at ss, 1.2 V, 27 C
+   stopped on a timestep too small at reltol 1e-4 and again at 5e-5, in the residue, loop and convert benches
+   alike, where the run of the three codes together had run through. Under CI load the split runs also put up
+   to 30 ngspice processes on 8 cores, and the CPU time of a run grew by about 30 %. The split was reverted.
+
 Residue mismatch samples beyond CI's time
    Each mismatch sample re-trims on the macro fixture (three codes with two conversions each at 1.2 V and
    27 C, then the held code at the corner). The 18 samples took about 9 CPU-hours on the extracted core with

@@ -155,15 +155,16 @@ Every bench that feeds a row runs the analog macro itself as its fixture: the bi
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
 come from bench sources, and in power_up and convert the logic runs in d_cosim. IREF reaches the macro over 1 pF
 of pin and line capacitance in every bench. The table below gives the CPU time of each run as the benches
-printed it (cpu_s) in the CI run of commit 76ef34e. That run took 37.5 minutes on 8 cores and 208 CPU-minutes
-for the converter's sign-off, with the core's sign-off beside it.
+printed it (cpu_s) in the CI run of commit 8e3bc08. That run took 28.2 minutes on 8 cores and 183 CPU-minutes
+for the converter's sign-off, with the core's sign-off beside it. The run on commit 76ef34e, with the same
+fixtures and two other simulations on the machine, took 37.5 minutes and 208 CPU-minutes.
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 12 min at tt, 20 and 21 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
-| convert | 3 | 23 to 26 min | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
-| loop | 3 | 16 to 17 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
-| power_up | 1 | 14 min | eight DC inputs on two converters from a 1 us supply ramp |
+| residue | 3 corners (mismatch samples stop, see pending) | 10 min at tt, 17 and 18 min at ff_hot and ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | 20 to 22 min | the same trim, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them |
+| loop | 3 | 14 to 15 min | the same trim, steady states at codes 0, 8, 15 and the trimmed one, .ac, and a slow sweep |
+| power_up | 1 | 12 min | eight DC inputs on two converters from a 1 us supply ramp |
 | noise | 3 (at 125 C) | 2 min | a steady state and .noise |
 | comparator | 3 corners and 6 tt samples | 1 to 2 min | input staircases through the mux on both comparators |
 | core_loop (core.toml) | 4 | under 1 min | the macro to a steady amplify phase, then .ac of the core |
@@ -173,9 +174,9 @@ The macro fixture costs about 80 CPU-s per simulated microsecond at reltol 1e-4 
 simulates each transistor as one multi-finger device (design notes, section 1.4), against about 200 before.
 At 5e-4 and 1e-3 it stops now and then on a timestep too small, so every run that stops is repeated once at a
 tighter setting (reltol 5e-5 for the fixtures and core_loop, 1e-4 for the converter runs, a 0.5 ns step ceiling
-for the comparator), and the converter benches print how many runs were repeated. CI still takes more than its aim of 30
-minutes, and the 18 residue mismatch samples, at 12 to 20 CPU-minutes each, run only under `make mismatch`.
-Both items are in `signoff/pending`. The runs of one bench go side by side, each ngspice writing straight to
+for the comparator), and the converter benches print how many runs were repeated. CI now runs near its aim of
+30 minutes, with little margin, and the 18 residue mismatch samples, at 12 to 20 CPU-minutes each, run only
+under `make mismatch`. Both items are in `signoff/pending`. The runs of one bench go side by side, each ngspice writing straight to
 its log. Sign-off starts residue, loop and power_up ahead of convert, whatever the order in the configuration,
 so the convert runs set the end of the run. A run has no wall-clock limit of its own; sign-off's minutes for
 each bench bound it.
