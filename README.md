@@ -35,7 +35,7 @@ The signal path and the control are shown below.
 ## 2. Results
 
 The table gives each row of the specification with its figures from one whole run of `.ci/run` on a clean clone
-of commit 76ef34e, which ended SIGNOFF OPEN for the converter, with every open row listed in `signoff/pending`,
+of commit 8e3bc08, which ended SIGNOFF OPEN for the converter, with every open row listed in `signoff/pending`,
 and SIGNOFF PASS for the core. Every figure comes from transistor simulations in which the amplifier core is the
 netlist extracted from its drawn layout (with each transistor's fingers merged) and the other blocks are schematics
 with estimated wire loads. The
