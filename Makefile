@@ -55,7 +55,7 @@ crossings:
 	@$(PYTHON) tools/crossings.py
 
 # residue gain error on the six mismatch samples a corner, outside CI: each
-# sample re-trims on the macro fixture (design notes, section 1.6)
+# sample re-trims on the macro fixture (design notes, section 3)
 mismatch:
 	@RESIDUE_SAMPLES=run signoff sim $(CONFIG) residue --samples 6 --out build/mismatch
 

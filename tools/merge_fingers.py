@@ -5,7 +5,7 @@
 """Merges the MOS fingers of a Magic netlist into multi-finger devices.
 
 Magic extracts every gate finger as its own device, so the drawn amplifier core
-simulates 313 PSP instances where its schematic has about 70 multi-finger ones,
+simulates 313 PSP instances where its schematic has 141, many of several fingers,
 and the PSP evaluations set the CPU time of every converter bench. Fingers of
 one model and one size whose four nets are the same (drain and source in either
 order) are one transistor: they become one device with w the sum of the widths,
@@ -16,9 +16,14 @@ capacitances and every other line pass through unchanged.
 
     python3 tools/merge_fingers.py IN.spice OUT.spice
 """
+import os
 import re
 import sys
 from collections import OrderedDict
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+
+from cyclic_adc.netlist import logical_lines                                     # noqa: E402
 
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -35,17 +40,6 @@ def number(text):
     if not match:
         raise MergeError(f"not a number: {text!r}")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def read_mos(line):
@@ -69,9 +63,10 @@ def read_mos(line):
 
 def merge(text):
     """The netlist text with parallel fingers merged; returns (text, fingers, devices)."""
-    out, groups, order = [], OrderedDict(), []
+    out, groups = [], OrderedDict()
     fingers = 0
-    for line in logical_lines(text):
+    for group in logical_lines(text.splitlines()):
+        line = " ".join([group[0]] + [part[1:].strip() for part in group[1:]])
         device = read_mos(line)
         if device is None:
             out.append(line)
@@ -83,7 +78,6 @@ def merge(text):
         key = (model, one, g, two, b, number(params["w"]) / int(number(params.get("ng", "1"))), rest)
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "a1": 0.0, "a2": 0.0, "p1": 0.0, "p2": 0.0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["w"] += number(params["w"])
