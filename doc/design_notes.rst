@@ -304,6 +304,12 @@ Extracted core with every gate finger a device
    at ss_cold (trim code 3) where it read 0.4584 % (code 2), the phase margins move by less than 0.7 deg, and the
    noise by less than 2 uV.
 
+Layout fault stopping the build
+   With the merged netlist made by ``make layout``, the layout fault's copy stopped in its build step, because
+   ``signoff extract`` refuses a layout that does not match its schematic and make then failed. The layout
+   target now writes no merged netlist in that case and goes on, so sign-off's own LVS on the GDS reports the
+   fault, and ``signoff run signoff/core.toml --only faults`` catches both planted faults again.
+
 Fixture runs split by trim code
    To shorten the wait for the tester, each trim code of a fixture run was given its own ngspice run, side by
    side (commit 0c707df). Alone on the machine the residue bench at tt then took 8 minutes and 637 CPU-s with
