@@ -12,8 +12,8 @@ from cyclic_adc import LSB, spice                                          # noq
 from cyclic_adc.converter import report, run_converter                    # noqa: E402
 from cyclic_adc.residue import (ResidueError, at_trim_conditions, residue_gain,  # noqa: E402
                                 run_fixtures, tester_job, thresholds, trim_from)
-from cyclic_adc.transfer import dc_inputs, lsb_error                      # noqa: E402
-from cyclic_adc.trim import TrimError                                      # noqa: E402
+from adc_trim.transfer import dc_inputs, lsb_error                         # noqa: E402
+from adc_trim.trim import TrimError                                        # noqa: E402
 
 
 # The supply ramps in 200 ns as in the residue fixture, because power-up is

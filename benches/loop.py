@@ -16,7 +16,7 @@ from cyclic_adc.netlist import NetlistError                                # noq
 from cyclic_adc.residue import ResidueError, run_fixtures, tester_job, trim_from   # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists, read_columns,  # noqa: E402
                               require_op, steady_state)
-from cyclic_adc.trim import TrimError                                      # noqa: E402
+from adc_trim.trim import TrimError                                        # noqa: E402
 
 LOW_HZ = 10e3
 STEP_V = 0.5e-3

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.converter import logic_power_uw, report, run_converter    # noqa: E402
-from cyclic_adc.transfer import DC_CODES                                  # noqa: E402
+from adc_trim.transfer import DC_CODES                                     # noqa: E402
 
 
 def main():

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.residue import (TESTER_CODES, ResidueError, at_trim_conditions,  # noqa: E402
                                 draw_spread, run_fixtures, tester_job, trim_from)
-from cyclic_adc.trim import TrimError                                      # noqa: E402
+from adc_trim.trim import TrimError                                        # noqa: E402
 
 
 def main():

@@ -1,11 +1,10 @@
 # ------------------------------------------------------------------------------
-# cyclic_adc    Transfer, trim and bench helpers of the cyclic ADC
+# cyclic_adc    Bench helpers of the cyclic ADC
 # ------------------------------------------------------------------------------
-"""Product code of bottomplate_cyclic_adc: the converter's transfer, the gain trim
-and the small readers that the command benches use."""
+"""Bench harness of bottomplate_cyclic_adc: the ngspice runner, the netlist and
+state readers and the measurements that the command benches print. The
+converter's constants, transfer and trim live in adc_trim."""
 
-VREF = 0.5          # differential reference, V (VREFP - VREFN)
-FULL_SCALE = 1.0    # differential peak to peak, V
-LSB = FULL_SCALE / 256
-TRIM_CODES = range(16)
-RESET_CODE = 8
+from adc_trim import FULL_SCALE, LSB, RESET_CODE, TRIM_CODES, VREF
+
+__all__ = ["FULL_SCALE", "LSB", "RESET_CODE", "TRIM_CODES", "VREF"]

@@ -10,9 +10,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from adc_trim.transfer import dc_inputs
+
 from . import spice
 from .residue import read_conversions, read_waves, waves_control
-from .transfer import dc_inputs
 
 PARENTS = ("spice/mdac.sp", "spice/adc_analog.sp")
 VVP = os.path.join("build", "logic", "ctrl_cosim.vvp")

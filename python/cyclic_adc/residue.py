@@ -17,8 +17,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from adc_trim.trim import trim
+
 from . import VREF, spice
-from .trim import ModelTester, trim
+from .tester import ModelTester
 
 CYCLES = 8                       # residues V(0) to V(7) of a conversion
 PERIOD_S = 100e-9

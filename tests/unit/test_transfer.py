@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from cyclic_adc import LSB
-from cyclic_adc.transfer import code_centre, convert, dc_inputs, dout_from_decisions, ideal_code
+from adc_trim import LSB
+from adc_trim.transfer import code_centre, convert, dc_inputs, dout_from_decisions, ideal_code
 
 
 def test_ideal_gain_gives_ideal_codes():

@@ -1,0 +1,279 @@
+# ------------------------------------------------------------------------------
+# trim.py    Residue gain trim from tester captures of DOUT
+# ------------------------------------------------------------------------------
+"""Gain trim of the cyclic ADC.
+
+The tester applies DC levels at VIN for each trim code and reads DOUT, one
+capture a conversion. For each code the residue gain G and the mid-scale
+offset are fitted by least squares of the code error against the converter's
+transfer, and the code whose G lies nearest 2 is kept. The fit sees DOUT only.
+
+A capture file is CSV with the header line trim_code,vin_v,dout and one row a
+conversion: the trim code (0 to 15), the differential DC level at VIN (V,
+within +/-0.6 V) and DOUT (0 to 255).
+
+    python3 -m adc_trim CAPTURES.csv [--out RESULT.json]
+"""
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+import numpy as np
+
+from . import LSB, TRIM_CODES
+from .transfer import convert, ideal_code
+
+
+class TrimError(Exception):
+    """Tester data that cannot be trimmed on."""
+
+
+# ------------------------------------------------------------------------------
+# Tester interface
+# ------------------------------------------------------------------------------
+
+class Tester:
+    """What the trim needs of a tester: hold a code, convert DC levels."""
+
+    def set_trim(self, code):
+        raise NotImplementedError
+
+    def convert(self, vin):
+        """DOUT array for the differential DC levels vin (V) at the held code."""
+        raise NotImplementedError
+
+
+# ------------------------------------------------------------------------------
+# Captures
+# ------------------------------------------------------------------------------
+
+HEADER = ("trim_code", "vin_v", "dout")
+LEVEL_LIMIT_V = 0.6
+MIN_LEVELS = 64
+DOUT_CODES = range(256)
+
+
+class Capture(NamedTuple):
+    code: int
+    vin_v: float
+    dout: int
+
+
+def capture(tester, codes=TRIM_CODES, levels=None):
+    """Converts the levels at each code in turn; one Capture a conversion."""
+    levels = trim_levels() if levels is None else np.asarray(levels, dtype=float)
+    rows = []
+    for code in codes:
+        tester.set_trim(code)
+        dout = np.asarray(tester.convert(levels))
+        if dout.shape != levels.shape:
+            raise TrimError(f"tester returned {dout.size} codes for {levels.size} levels at trim code {code}")
+        if not np.all(np.isin(dout, DOUT_CODES)):
+            raise TrimError(f"tester returned DOUT outside 0..255 or not an integer at trim code {code}")
+        rows += [Capture(int(code), float(level), int(word)) for level, word in zip(levels, dout)]
+    return rows
+
+
+def write_captures(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(HEADER)
+        for row in rows:
+            writer.writerow((row.code, repr(float(row.vin_v)), row.dout))
+
+
+# Python's own parsers also take underscores, words such as nan and non-ASCII
+# digits, so a field must match a plain decimal number first.
+INTEGER = re.compile(r"[+-]?[0-9]+")
+NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
+
+def _integer(text, name, where, allowed):
+    if not INTEGER.fullmatch(text):
+        kind = "an integer" if NUMBER.fullmatch(text) else "a number"
+        raise TrimError(f"{where}: {name} {text!r} is not {kind}")
+    value = int(text)
+    if value not in allowed:
+        raise TrimError(f"{where}: {name} {value} outside {allowed.start}..{allowed.stop - 1}")
+    return value
+
+
+def _level(text, where):
+    if not NUMBER.fullmatch(text):
+        raise TrimError(f"{where}: vin_v {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise TrimError(f"{where}: vin_v {text!r} is not a finite number")
+    if abs(value) > LEVEL_LIMIT_V:
+        raise TrimError(f"{where}: vin_v {value} V outside +/-{LEVEL_LIMIT_V} V")
+    return value
+
+
+def read_captures(path):
+    """Captures from a tester's CSV file, every row checked."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            lines = [(reader.line_num, cells) for cells in reader]
+    except OSError as error:
+        raise TrimError(f"cannot read captures: {error}") from error
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise TrimError(f"{path}: captures are not CSV text: {error}") from error
+
+    if not lines:
+        raise TrimError(f"{path}: empty file, no header line")
+    number, cells = lines[0]
+    if tuple(cell.strip() for cell in cells) != HEADER:
+        raise TrimError(f"{path} line {number}: header {','.join(cells)!r}, expected {','.join(HEADER)!r}")
+
+    rows, first_line = [], {}
+    for number, cells in lines[1:]:
+        where = f"{path} line {number}"
+        if len(cells) != len(HEADER):
+            raise TrimError(f"{where}: {len(cells)} fields, expected {len(HEADER)}")
+        code = _integer(cells[0].strip(), "trim_code", where, TRIM_CODES)
+        level = _level(cells[1].strip(), where)
+        dout = _integer(cells[2].strip(), "dout", where, DOUT_CODES)
+        first_line.setdefault(code, number)
+        rows.append(Capture(code, level, dout))
+
+    _check_codes(_by_code(rows), {code: f"{path} line {number}" for code, number in first_line.items()}, path)
+    return rows
+
+
+def _by_code(rows):
+    groups = {}
+    for row in rows:
+        groups.setdefault(row.code, []).append(row)
+    return {code: (np.array([row.vin_v for row in group]), np.array([row.dout for row in group]))
+            for code, group in sorted(groups.items())}
+
+
+def _check_codes(groups, origin=None, source=None):
+    """Enough levels at every code and two codes at least. For the message, origin
+    gives the line of each code's first capture and source names the file."""
+    for code, (levels, _) in groups.items():
+        distinct = np.unique(levels).size
+        if distinct < MIN_LEVELS:
+            where = f"{origin[code]}: " if origin else ""
+            raise TrimError(f"{where}trim code {code} has {distinct} distinct levels, at least {MIN_LEVELS} needed")
+    if len(groups) < 2:
+        where = f"{source}: " if source else ""
+        raise TrimError(f"{where}captures hold {len(groups)} trim code(s), at least two needed")
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def trim_levels(step_lsb=1 / 8, span_v=0.49):
+    """Tester DC levels: a fine staircase over the range, short of the clamp."""
+    return np.arange(-span_v, span_v + 1e-12, step_lsb * LSB)
+
+
+def _sse(levels, codes, gains, offsets):
+    """Squared code error for each pair of gains and offsets (broadcast)."""
+    gains, offsets = np.broadcast_arrays(np.atleast_1d(np.asarray(gains, dtype=float)),
+                                         np.atleast_1d(np.asarray(offsets, dtype=float)))
+    model = convert(levels[None, :], gain=gains[:, None], offset=offsets[:, None])
+    return ((model - codes[None, :]) ** 2).sum(axis=1)
+
+
+def _best(grid, sse):
+    """Centre of the grid points that share the least squared error."""
+    best = sse.min()
+    return float(np.mean(grid[sse == best])), float(best)
+
+
+def fit_gain_offset(levels, codes, gain_span=0.03, coarse_step=2e-4, fine_step=4e-6):
+    """Least-squares residue gain and mid-scale offset (V) from DOUT at DC levels."""
+    levels = np.asarray(levels, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if levels.ndim != 1 or levels.shape != codes.shape or levels.size < MIN_LEVELS:
+        raise TrimError(f"need at least {MIN_LEVELS} DC levels with one code each")
+    if not np.all(np.isfinite(codes)) or codes.min() < 0 or codes.max() > 255:
+        raise TrimError("DOUT outside 0..255 or not a number")
+
+    # offset first: a gain error leaves the mean code error near zero
+    offset = -float(np.mean(codes - ideal_code(levels))) * LSB
+    grid = np.arange(2 - gain_span, 2 + gain_span + 1e-12, coarse_step)
+    gain, _ = _best(grid, _sse(levels, codes, grid, offset))
+    if gain <= grid[0] + coarse_step or gain >= grid[-1] - coarse_step:
+        raise TrimError(f"fitted gain {gain:.5f} at the edge of the search span")
+
+    offsets = offset + np.arange(-0.5, 0.5 + 1e-12, 0.02) * LSB
+    offset, _ = _best(offsets, _sse(levels, codes, gain, offsets))
+    grid = np.arange(gain - 2 * coarse_step, gain + 2 * coarse_step + 1e-12, fine_step)
+    gain, error = _best(grid, _sse(levels, codes, grid, offset))
+    return gain, offset, error
+
+
+@dataclass
+class TrimResult:
+    code: int
+    gain: float
+    offset_v: float
+    gains: dict = field(default_factory=dict)
+    offsets_v: dict = field(default_factory=dict)
+
+    @property
+    def gain_error_pct(self):
+        return (self.gain / 2 - 1) * 100
+
+    def as_dict(self):
+        return {"trim_code": self.code, "gain": self.gain, "gain_error_pct": self.gain_error_pct,
+                "offset_v": self.offset_v, "offset_lsb": self.offset_v / LSB,
+                "gains": self.gains, "offsets_v": self.offsets_v}
+
+
+def trim_captures(captures):
+    """Fits every code present and keeps the one nearest a gain of 2 (the lower code on a tie)."""
+    groups = _by_code(captures)
+    _check_codes(groups)
+    gains, offsets = {}, {}
+    for code, (levels, dout) in groups.items():
+        try:
+            gains[code], offsets[code], _ = fit_gain_offset(levels, dout)
+        except TrimError as error:
+            raise TrimError(f"trim code {code}: {error}") from None
+    best = min(gains, key=lambda code: (abs(gains[code] - 2), code))
+    return TrimResult(best, gains[best], offsets[best], gains, offsets)
+
+
+def trim(tester, codes=TRIM_CODES, levels=None):
+    """Captures every code on the tester, trims on them and leaves the tester at the kept code."""
+    result = trim_captures(capture(tester, codes, levels))
+    tester.set_trim(result.code)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="adc_trim", description="Residue gain trim from tester captures.")
+    parser.add_argument("captures", help="CSV with the header trim_code,vin_v,dout, one row a conversion")
+    parser.add_argument("--out", help="write the result as JSON here")
+    args = parser.parse_args(argv)
+    try:
+        result = trim_captures(read_captures(args.captures))
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 2
+    if args.out:
+        with open(args.out, "w") as handle:
+            json.dump(result.as_dict(), handle, indent=1)
+    print(f"trim_code = {result.code}")
+    print(f"trim_gain = {result.gain:.6f}")
+    print(f"trim_offset_lsb = {result.offset_v / LSB:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -119,12 +119,15 @@ on VO while the reset still conducts. The logic changes its levels at the fallin
 only between the opening and the closing of the next edge.
 
 The trim applies DC levels at VIN for each code, fits the residue gain and the mid-scale offset by least squares
-against the converter's transfer, and keeps the code whose gain lies nearest 2:
+against the converter's transfer, and keeps the code whose gain lies nearest 2. The production tester writes one
+CSV row a conversion under the header `trim_code,vin_v,dout` (code 0 to 15, level within +/-0.6 V, DOUT 0 to 255),
+with at least 64 levels at each of two or more codes. The trim package python/adc_trim needs nothing of the bench
+harness and reads these captures:
 
-    python3 -m cyclic_adc.trim TESTER.json --out result.json
+    PYTHONPATH=python python3 -m adc_trim captures.csv --out result.json
 
 In the benches its tester is the converter's transfer with the residue gains that the macro fixture measures at
-codes 0, 8 and 15 at the corner's process, 1.2 V and 27 C. Missing, garbled or out-of-range tester data ends with an error
+codes 0, 8 and 15 at the corner's process, 1.2 V and 27 C. Missing, garbled or out-of-range captures end with an error
 and exit code 2, never with a code.
 
 ## 5. Tools and set-up
