@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
 from cyclic_adc.loop import LoopError, double_injection, gain_at, phase_margin   # noqa: E402
 from cyclic_adc.netlist import NetlistError                                # noqa: E402
-from cyclic_adc.residue import ResidueError, run_fixtures, tester_job, trim_from   # noqa: E402
+from cyclic_adc.blocks import trim_from                                    # noqa: E402
+from cyclic_adc.residue import ResidueError, run_fixtures, tester_job      # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists, read_columns,  # noqa: E402
                               require_op, steady_state)
 from adc_trim.trim import TrimError                                        # noqa: E402
@@ -64,7 +65,7 @@ def sweep_figures(folder, files):
 
 def trimmed_code(header, netlist, folder):
     """The code that the trim picks from the tester codes at 1.2 V and 27 C."""
-    return trim_from(run_fixtures([tester_job(header)], folder, netlist)[0]).code
+    return trim_from(run_fixtures([tester_job(header)], folder, netlist)[0], folder).code
 
 
 def margins(code, held, header, folder, includes):

@@ -7,10 +7,12 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
-from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
-from cyclic_adc.residue import (TESTER_CODES, ResidueError, at_trim_conditions,  # noqa: E402
-                                draw_spread, run_fixtures, tester_job, trim_from)
 from adc_trim.trim import TrimError                                        # noqa: E402
+from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
+from cyclic_adc.blocks import trim_from                                    # noqa: E402
+from cyclic_adc.model import ModelError                                    # noqa: E402
+from cyclic_adc.residue import (TESTER_CODES, ResidueError, at_trim_conditions,  # noqa: E402
+                                draw_spread, run_fixtures, tester_job)
 
 
 def main():
@@ -83,4 +85,4 @@ def sample(header, netlist, folder, supply):
 
 
 if __name__ == "__main__":
-    spice.bench_main("residue", main, (TrimError, ResidueError))
+    spice.bench_main("residue", main, (TrimError, ResidueError, ModelError))

@@ -11,16 +11,12 @@ from a least-squares line through the pairs (V(k), V(k+1) + D(k+1) VREF) of
 every recirculated residue (k >= 1), with the decisions that the comparators
 made. The first residue (k = 0) gives the mid-scale offset at the input.
 """
-import json
 import os
 from dataclasses import dataclass
 
 import numpy as np
 
-from adc_trim.trim import trim
-
 from . import VREF, spice
-from .tester import ModelTester
 
 CYCLES = 8                       # residues V(0) to V(7) of a conversion
 PERIOD_S = 100e-9
@@ -381,22 +377,6 @@ def tester_job(header):
 
 def at_trim_conditions(supply, temp):
     return supply == TRIM_VDD and temp == TRIM_TEMP
-
-
-def trim_from(run, folder=None):
-    """The trim on a tester run's gains; its tester data go to folder/tester.json when a folder is given."""
-    tester = tester_data(run.gains)
-    if folder is not None:
-        with open(os.path.join(folder, "tester.json"), "w") as handle:
-            json.dump(tester, handle, indent=1)
-    return trim(ModelTester.from_dict(tester))
-
-
-def tester_data(gains):
-    """Tester data of the model trim from the gains at the tester codes."""
-    return {"codes": list(TESTER_CODES), "gain_a": [gains[code].gain_a for code in TESTER_CODES],
-            "gain_b": [gains[code].gain_b for code in TESTER_CODES],
-            "offset_v": [gains[code].offset_v for code in TESTER_CODES]}
 
 
 def draw_spread(caps):

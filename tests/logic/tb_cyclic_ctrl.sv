@@ -206,8 +206,8 @@ module tb_cyclic_ctrl;
       number = (number + 1) % 10;
     end
 
-    $display("conversions = %0d", conversions);
-    $display("failures = %0d", failures);
+    $display("sequence_conversions = %0d", conversions);
+    $display("sequence_failures = %0d", failures);
     $finish(0);
   end
 

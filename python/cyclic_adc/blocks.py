@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# blocks.py    Model parameters from the product's block runs
+# ------------------------------------------------------------------------------
+"""Parameters of the real-number model from the fixture runs of the benches,
+and the trim tester that runs the model.
+
+Each bank's residue is fitted as V(k+1) + D(k+1) VREF = G V(k) + c3 V(k)^3 + c
+over its recirculated residues. The first residue of bank A, which follows the
+input sample, gives the input offset instead of a constant."""
+import json
+import os
+from dataclasses import fields, replace
+
+import numpy as np
+
+from adc_trim.trim import Tester, TrimError, capture, read_captures, trim_captures, trim_levels, write_captures
+from adc_trim import TRIM_CODES, RESET_CODE
+from . import spice
+from .model import ModelParams, convert_dc
+from .residue import (INPUTS, TESTER_CODES, ResidueError, at_trim_conditions, bank_pairs, fixture_job,
+                      read_fixture)
+
+# A StrongARM's noise does not show in .noise, and ngspice's devices are silent
+# in transient, so the model takes an assumed input-referred noise for each
+# comparator. With 1.5-bit redundancy it reaches the code only through D8.
+COMPARATOR_NOISE_V = 1e-3
+
+
+def fit_cubic(x, y):
+    """Least-squares G, c3 and c of y = G x + c3 x^3 + c, and the rms residual (V)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ResidueError("residue pairs must be two vectors of one length")
+    if x.size < 5:
+        raise ResidueError(f"{x.size} residues are too few for a cubic fit")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ResidueError("residues hold values that are not numbers")
+    if np.ptp(x) < 0.5:
+        raise ResidueError(f"residues span only {np.ptp(x):.3f} V")
+    matrix = np.column_stack([x, x ** 3, np.ones_like(x)])
+    solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    residual = y - matrix @ solution
+    gain, cubic, constant = (float(value) for value in solution)
+    return gain, cubic, constant, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def residue_params(conversions):
+    """Residue fields of ModelParams from one code's conversions, and the worse fit residual (V)."""
+    values, residual = {}, 0.0
+    for bank in ("a", "b"):
+        x, y, _ = bank_pairs(conversions, bank)
+        gain, cubic, constant, rms = fit_cubic(x, y)
+        values.update({f"gain_{bank}": gain, f"cubic_{bank}": cubic, f"constant_{bank}_v": constant})
+        residual = max(residual, rms)
+    x, y, _ = bank_pairs(conversions, "a", first=True)
+    offset = -np.mean(y - values["gain_a"] * x - values["cubic_a"] * x ** 3) / values["gain_a"]
+    values["input_offset_v"] = float(offset)
+    values["vref_v"] = float(np.mean([conversion.vref for conversion in conversions]))
+    return values, residual
+
+
+def code_conversions(run, codes, inputs_per_code):
+    """The conversions of each code of a fixture run, in the order the run made them."""
+    return {code: run.conversions[index * inputs_per_code:(index + 1) * inputs_per_code]
+            for index, code in enumerate(codes)}
+
+
+# ------------------------------------------------------------------------------
+# Trim tester on the model
+# ------------------------------------------------------------------------------
+
+def interpolate(by_code, code):
+    """ModelParams at a trim code, each number linear in the code between the fitted codes."""
+    codes = sorted(by_code)
+    numbers = {}
+    for item in fields(ModelParams):
+        first = getattr(by_code[codes[0]], item.name)
+        if isinstance(first, float):
+            numbers[item.name] = float(np.interp(code, codes, [getattr(by_code[c], item.name) for c in codes]))
+    return replace(by_code[codes[0]], **numbers)
+
+
+class ModelTester(Tester):
+    """A tester whose device is the real-number model, with the residues fitted
+    at a few trim codes (0 and 15 at least) and interpolated in between, as the
+    tail share steps linearly with the code."""
+
+    def __init__(self, by_code, folder):
+        if min(by_code) != min(TRIM_CODES) or max(by_code) != max(TRIM_CODES):
+            raise TrimError("the model tester needs fitted residues at both end codes 0 and 15")
+        self.by_code = dict(by_code)
+        self.folder = folder
+        self.code = RESET_CODE
+
+    def set_trim(self, code):
+        if code not in TRIM_CODES:
+            raise TrimError(f"trim code {code} outside 0..15")
+        self.code = code
+
+    def convert(self, vin):
+        params = interpolate(self.by_code, self.code)
+        return convert_dc(params, vin, self.folder, name=f"tester_code{self.code}").codes
+
+
+def model_trim(by_code, folder):
+    """The product trim on the model tester: captures written as a tester writes
+    them, then read back and fitted as the trim command does."""
+    tester = ModelTester(by_code, folder)
+    path = os.path.join(folder, "captures.csv")
+    write_captures(path, capture(tester, TRIM_CODES, trim_levels()))
+    return trim_captures(read_captures(path))
+
+
+# ------------------------------------------------------------------------------
+# Fixture runs to model parameters
+# ------------------------------------------------------------------------------
+
+def tester_params(run):
+    """ModelParams at each tester code of a tester run (residues only)."""
+    by_code = {}
+    for code, conversions in code_conversions(run, TESTER_CODES, len(INPUTS)).items():
+        values, _ = residue_params(conversions)
+        by_code[code] = ModelParams(**values)
+    return by_code
+
+
+def trim_from(run, folder):
+    """The trim on the model tester built from a tester run; its result goes to folder/trim.json."""
+    result = model_trim(tester_params(run), folder)
+    with open(os.path.join(folder, "trim.json"), "w") as handle:
+        json.dump(result.as_dict(), handle, indent=1)
+    return result
+
+
+def corner_conversions(tester_run, code, header, netlist, folder, supply, temp):
+    """Conversions at the corner with the code held, from the tester run where the
+    corner is the trim condition and holds that code, else from a run of its own;
+    also the count of runs repeated at the tighter reltol."""
+    if at_trim_conditions(supply, temp) and code in TESTER_CODES:
+        return code_conversions(tester_run, TESTER_CODES, len(INPUTS))[code], 0
+    job = fixture_job("held", folder, header, netlist, (code,))
+    figures = spice.run_all([job])[0]
+    return read_fixture(job, figures, (code,), supply).conversions, figures["runs_repeated"]
+
+
+def write_pairs(path, conversions):
+    """Each bank's residue pairs (V(k), V(k+1) + D(k+1) VREF) and decisions, for plots."""
+    with open(path, "w") as handle:
+        handle.write("bank x_v y_v decision\n")
+        for bank in ("a", "b"):
+            for x, y, decided in zip(*bank_pairs(conversions, bank)):
+                handle.write(f"{bank} {x:.7f} {y:.7f} {decided}\n")
