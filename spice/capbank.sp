@@ -27,10 +27,13 @@ XTPP   tpp    top_b    vcm   vcm  sg13_lv_pmos w=8u l=0.13u   ; well on vcm, see
 XTPN   tpn    top_b    vcm   vcm  sg13_lv_pmos w=8u l=0.13u
 
 * bottom plates on VIN
-XVSP   csp    vinp     bvin  bvin_b  vcm vss  capbank_tg1
-XVFP   cfp    vinp     bvin  bvin_b  vcm vss  capbank_tg1
-XVSN   csn    vinn     bvin  bvin_b  vcm vss  capbank_tg1
-XVFN   cfn    vinn     bvin  bvin_b  vcm vss  capbank_tg1
+* The input switches are the wide DAC gate, because with capbank_tg1 the input
+* tracked with 8.6 ns at ss, 1.08 V, -40 C (27 kohm a switch 60 mV below vcm),
+* and a VIN-dependent lag distorts a fast input.
+XVSP   csp    vinp     bvin  bvin_b  vcm vss  capbank_tg2
+XVFP   cfp    vinp     bvin  bvin_b  vcm vss  capbank_tg2
+XVSN   csn    vinn     bvin  bvin_b  vcm vss  capbank_tg2
+XVFN   cfn    vinn     bvin  bvin_b  vcm vss  capbank_tg2
 
 * bottom plates on VO
 XOSP   csp    vop      bvo   bvo_b   vcm vss  capbank_tg1
