@@ -4,20 +4,17 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
 from cyclic_adc import RESET_CODE, spice                                    # noqa: E402
-from cyclic_adc.loop import LoopError, double_injection, gain_at, phase_margin   # noqa: E402
+from cyclic_adc.loop import LoopError, double_injection, gain_at, monotonic_worst, phase_margin  # noqa: E402
 from cyclic_adc.netlist import NetlistError                                # noqa: E402
-from cyclic_adc.blocks import trim_from                                    # noqa: E402
-from cyclic_adc.residue import ResidueError, run_fixtures, tester_job      # noqa: E402
+from cyclic_adc.residue import ResidueError                                # noqa: E402
 from cyclic_adc.state import (check_op, hold_params, probed_netlists, read_columns,  # noqa: E402
                               require_op, steady_state)
-from adc_trim.trim import TrimError                                        # noqa: E402
 
 LOW_HZ = 10e3
 STEP_V = 0.5e-3
@@ -63,11 +60,6 @@ def sweep_figures(folder, files):
     return np.abs(vo - vx).max() * 1e3, mean, (max(slopes) - min(slopes)) / mean * 100
 
 
-def trimmed_code(header, netlist, folder):
-    """The code that the trim picks from the tester codes at 1.2 V and 27 C."""
-    return trim_from(run_fixtures([tester_job(header)], folder, netlist)[0], folder).code
-
-
 def margins(code, held, header, folder, includes):
     """Operating point, DC gains and the four loop gains at one trim code."""
     control = []
@@ -100,18 +92,15 @@ def main():
     header_file, netlist, folder = spice.environment()
     header = spice.read(header_file)
 
-    # trim beside the steady states at both end codes and the reset code
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        trimming = pool.submit(trimmed_code, header, netlist, folder)
-        states = steady_state(header, netlist, folder, (0, 15, RESET_CODE))
-        trimmed = trimming.result()
-    if trimmed not in states:
-        states.update(steady_state(header, netlist, folder, (trimmed,)))
-
+    # The code steers A1's tail in equal steps between its pair and the
+    # cross-coupled pair. The bench fails unless each margin is monotonic over
+    # codes 0, 8 and 15, and then the end codes bound every code between, the
+    # trimmed one too, so the bench needs no trim of its own.
+    codes = (0, RESET_CODE, 15)
+    states = steady_state(header, netlist, folder, codes)
     includes = probed_netlists(netlist, folder)
-    codes = dict.fromkeys((0, 15, trimmed, RESET_CODE))
     results = {code: margins(code, states[code]["amplify"], header, folder, includes) for code in codes}
-    worst = {key: min(result[key] for result in results.values())
+    worst = {key: monotonic_worst([results[code][key] for code in codes])
              for key in ("margin", "buffer_margin", "cm_margin")}
 
     files = []
@@ -129,11 +118,10 @@ def main():
         files.append(f"{name}.txt")
     vo_vx_mv, buffer_gain, buffer_spread = sweep_figures(folder, files)
 
-    print(f"trim_code = {trimmed}")
     print(f"phase_margin_deg = {worst['margin']:.2f}")
     print(f"buffer_phase_margin_deg = {worst['buffer_margin']:.2f}")
     print(f"cmfb_phase_margin_deg = {worst['cm_margin']:.2f}")
-    for tag, code in (("code0", 0), ("code15", 15), ("code8", RESET_CODE), ("trimmed", trimmed)):
+    for tag, code in (("code0", 0), ("code8", RESET_CODE), ("code15", 15)):
         result = results[code]
         print(f"phase_margin_{tag}_deg = {result['margin']:.2f}")
         print(f"unity_{tag}_mhz = {result['unity'] / 1e6:.1f}")
@@ -146,7 +134,7 @@ def main():
     print(f"b1_a1 = {reset['b1_a1']:.3f}")
     print(f"b2_a2 = {reset['b2_a2']:.3f}")
     print(f"balance = {reset['b1_a1'] / (reset['b2_a2'] + 1):.4f}")
-    for code in (0, 15, trimmed):
+    for code in (0, 15):
         print(f"balance_code{code} = {results[code]['b1_a1'] / (results[code]['b2_a2'] + 1):.4f}")
     print(f"vo_vx_max_mv = {vo_vx_mv:.3f}")
     print(f"buffer_gain = {buffer_gain:.5f}")
@@ -156,4 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_main("loop", main, (LoopError, NetlistError, ResidueError, TrimError))
+    spice.bench_main("loop", main, (LoopError, NetlistError, ResidueError))

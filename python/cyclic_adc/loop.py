@@ -53,3 +53,19 @@ def phase_margin(freq, loop):
 def gain_at(freq, loop, at_hz):
     """|T| at one frequency (log interpolation)."""
     return float(np.exp(np.interp(np.log(at_hz), np.log(freq), np.log(np.abs(loop)))))
+
+
+FLAT_DEG = 0.25                  # a change smaller than this over the codes counts as none
+
+
+def monotonic_worst(margins, flat_deg=FLAT_DEG):
+    """Least of the margins (deg) taken at rising trim codes, which must not turn
+    back by more than flat_deg, so that every code between them lies within them."""
+    margins = np.asarray(margins, dtype=float)
+    if margins.ndim != 1 or margins.size < 2 or not np.all(np.isfinite(margins)):
+        raise LoopError("need two or more finite margins in code order")
+    steps = np.diff(margins)
+    if np.any(steps > flat_deg) and np.any(steps < -flat_deg):
+        raise LoopError("margins over the codes are not monotonic: "
+                        + ", ".join(f"{value:.2f}" for value in margins) + " deg")
+    return float(margins.min())

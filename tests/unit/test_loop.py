@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from cyclic_adc.loop import LoopError, double_injection, phase_margin
+from cyclic_adc.loop import LoopError, double_injection, monotonic_worst, phase_margin
 
 FREQ = np.logspace(3, 11, 801)
 
@@ -66,3 +66,25 @@ def test_no_crossing_and_garbage_fail():
         phase_margin(FREQ, bad)
     with pytest.raises(LoopError):
         phase_margin(FREQ[::-1], two_pole(1000, 1e5, 1e8))
+
+
+# ------------------------------------------------------------------------------
+# Margins over the trim codes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("margins, worst", [([70.1, 69.0, 67.0], 67.0), ([67.0, 69.0, 70.1], 67.0),
+                                            ([66.0, 66.1, 66.05], 66.0)])
+def test_monotonic_margins_give_the_worst(margins, worst):
+    assert monotonic_worst(margins) == worst
+
+
+@pytest.mark.parametrize("margins", [[70.0, 66.0, 70.0], [66.0, 70.0, 66.0], [70.0, 69.0, 69.5]])
+def test_margin_turning_back_fails(margins):
+    with pytest.raises(LoopError, match="not monotonic"):
+        monotonic_worst(margins)
+
+
+@pytest.mark.parametrize("margins", [[70.0], [70.0, float("nan")], [[70.0, 69.0]]])
+def test_garbled_margins_fail(margins):
+    with pytest.raises(LoopError):
+        monotonic_worst(margins)
