@@ -17,6 +17,10 @@ sqrt(2 kT C) then lands on Cf, and with C = 2 kT / e^2 from the measured
 differential voltage e that is 2 kT / (e Cf) on the residue.
 """
 import math
+import os
+
+from . import RESET_CODE, spice
+from .state import check_op, hold_params, probed_netlists, steady_state
 
 BOLTZMANN = 1.380649e-23
 RESIDUES = 7
@@ -48,3 +52,30 @@ def input_noise_uv(track_uv, amplify_uv, a2_reset_uv, a1_reset_uv):
              "a2_reset_uv": a2_reset_uv,
              "a1_reset_uv": a1_reset_uv}
     return math.sqrt(track_uv ** 2 + RECIRCULATION * per_residue), parts
+
+
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+
+RESULTS = ("bank_a_uv", "bank_b_uv", "a2_charge_uv", "a1_node_uv")
+CF = 200e-15                     # feedback capacitor of a bank, per side
+
+
+def measure(header, netlist, folder, temp_c):
+    """Steady state of the macro fixture, then .noise of its reset and amplify
+    phases: the total (uV), its parts and the operating-point error (mV)."""
+    tran = steady_state(header, netlist, folder, (RESET_CODE,))[RESET_CODE]
+    includes = probed_netlists(netlist, folder)
+    deck = spice.read(os.path.join(spice.ROOT, "benches", "noise_ac.sp"))
+    runs, op_error = {}, 0.0
+    for state in ("reset", "amplify"):
+        runs[state] = spice.run(f"noise_{state}", deck, folder, header, os.path.join(folder, "cells_probed.spice"),
+                                includes=includes, overrides=hold_params(tran[state], RESET_CODE),
+                                expect=RESULTS)
+        op_error = max(op_error, check_op(tran[state], runs[state]))
+
+    a1_reset = charge_on_cf_uv(runs["reset"]["a1_node_uv"], temp_c, CF)
+    total, parts = input_noise_uv(track_uv=runs["reset"]["bank_a_uv"], amplify_uv=runs["amplify"]["bank_b_uv"],
+                                  a2_reset_uv=runs["reset"]["a2_charge_uv"], a1_reset_uv=a1_reset)
+    return total, parts, op_error
