@@ -26,8 +26,14 @@ gmid:
 	@$(PYTHON) tools/gmid.py gmid
 
 # whole converter at typical: eight DC inputs, codes, errors and power
+# signoff prints a bench's output only at its end, so the converter runs'
+# progress lines are followed from the bench's log meanwhile.
+MAIN_LOG := build/signoff/adc.sim.power_up/spec/power_up/tt/command.log
 main: build
-	@signoff sim $(CONFIG) power_up --corner tt
+	@echo "main: whole converter at tt, about 15 minutes"
+	@signoff sim $(CONFIG) power_up --corner tt > build/main.log 2>&1 & sim=$$!; \
+	tail --pid=$$sim -F -q $(MAIN_LOG) 2>/dev/null | grep --line-buffered '^converter:' & \
+	wait $$sim; status=$$?; sleep 1; cat build/main.log; exit $$status
 
 # what CI runs
 test: build unit logic signoff

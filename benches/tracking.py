@@ -9,13 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from cyclic_adc import spice                                                # noqa: E402
 from cyclic_adc.linearity import LinearityError, sine_spectrum             # noqa: E402
-from cyclic_adc.model import ModelError, ModelParams, convert_sine         # noqa: E402
+from cyclic_adc.model import (SINE_AMPLITUDE_V, SINE_CYCLES, SINE_POINTS, ModelError,  # noqa: E402
+                              ModelParams, convert_sine)
 from cyclic_adc.tracking import TrackingError, extremes, measure_tracking   # noqa: E402
-
-# the model bench's coherent sine near 480 kHz
-SINE_POINTS = 1024
-SINE_CYCLES = 491
-SINE_AMPLITUDE_V = 0.47
 
 
 def main():

@@ -167,6 +167,14 @@ Clock coupling into the CM control nodes
    each CMFB refresh pair still couple unequally to vrep (0.58 against 0.08 fF for r1p and r1n), as they did
    before.
 
+Input tracking 8.6 ns at ss_cold
+   The tracking bench read a time constant of 8.57 ns at VIN = -121 mV at ss_cold (3.67 ns at the ends of
+   the swing, 0.85 ns at tt), against 5 ns. The input switches were capbank_tg1 (1 um NMOS, 4 um PMOS), which
+   reach about 27 kohm when a side sits 60 mV below vcm at ss, 1.08 V, -40 C, and the top-plate switch adds
+   about 2.7 ns at every level. The input switches are now capbank_tg2, the DAC's mid gate (2 um NMOS,
+   24 um PMOS in eight fingers), and the same bench reads 3.36 to 4.37 ns at ss_cold. The switches on VO stay
+   capbank_tg1. The time constant changes with VIN, and the model's sine takes it from this bench.
+
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------
 
@@ -521,6 +529,24 @@ Converter and fixture banks trading places at ss_cold
    -0.027 %, and at ff_hot +0.062 and -0.045 % against -0.068 and -0.080 %. The converter still reads 0.13 to
    0.18 % higher than the fixture in bank A at every corner, against a target of 0.1 %, and every input still
    converts exactly. The cause of that bank A difference is not traced yet.
+
+1.6 Real-number model and its benches
+-------------------------------------
+Model input as a sampled net
+   The first model drove VIN as a real net on a 0.2 ns grid so that the sampler could integrate its lag. A
+   ramp of 8192 conversions then cost about 41 million events in Icarus. VIN is now a function of time in a
+   package (model/input_wave.sv), and the sampler integrates the lag over the last 40 ns (or ten largest time
+   constants) before each sampling edge from the input at that time, which takes 11 to 19 s for the same ramp.
+
+Tracking table out of order
+   The first model bench at tt stopped after its block runs because the tracking table's VIN did not rise.
+   The tracking fixture then stepped both ways at the ends of the swing. The two directions agreed within
+   0.4 % in the 11-step runs, so the fixture now steps upward only, at nine levels.
+
+make main silent for 15 minutes
+   signoff prints a bench's output only when the bench ends, so `make main` showed nothing between the gm/ID
+   tables and the codes. The converter runs now write a line to standard error as each starts and ends, which
+   the bench's log takes at once, and `make main` follows that log while the bench runs.
 
 2. Corner crossings
 ===================

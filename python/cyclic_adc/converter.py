@@ -5,6 +5,7 @@
 d_cosim, and reads back its eight codes and its analog supply power."""
 import os
 import subprocess
+import sys
 
 from dataclasses import dataclass
 
@@ -90,11 +91,18 @@ def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, ru
     shares = [part for part in np.array_split(vin, runs) if part.size]
     jobs = [converter_job(f"{name}_{index}", folder, header, netlist, code, part, ramp_s)
             for index, part in enumerate(shares, start=1)]
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    for job, part in zip(jobs, shares):
+        progress(f"{job['name']} starts at {corner}, trim code {code}, inputs (mV) "
+                 + " ".join(f"{value * 1e3:.1f}" for value in part))
     results = spice.run_all(jobs)
     for job, figures, part in zip(jobs, results, shares):
         check_valid_times(job["name"], figures, part.size)
     codes = np.concatenate([[figures[f"code_{index}"] for index in range(1, part.size + 1)]
                             for figures, part in zip(results, shares)]).astype(int)
+    for job, figures, part in zip(jobs, results, shares):
+        progress(f"{job['name']} ended at {corner}, codes "
+                 + " ".join(str(int(figures[f"code_{index}"])) for index in range(1, part.size + 1)))
     power = sum(figures["power_analog_mw"] * part.size for figures, part in zip(results, shares)) / vin.size
     reversals = sum(figures["cosim_time_reversals"] for figures in results)
     supply = float(os.environ.get("SIGNOFF_VDD", "nan")) if supply is None else supply
@@ -103,6 +111,12 @@ def run_converter(name, folder, header, netlist, code, vin=None, ramp_s=1e-6, ru
         time, columns = read_waves(folder, job["name"])
         conversions += read_conversions(columns, time, figures["tsamp0_ns"] * 1e-9, part.size, supply)
     return ConverterRun(codes, power, reversals, sum(figures["runs_repeated"] for figures in results), conversions)
+
+
+def progress(text):
+    """A line on standard error, which the bench's log takes at once, so that a
+    caller can follow a long converter run."""
+    print(f"converter: {text}", file=sys.stderr, flush=True)
 
 
 def logic_power_uw():

@@ -26,6 +26,12 @@ TABLE_SIZE = 64                  # points of the tracking table that the bench t
 GAIN_RANGE = (1.5, 2.5)
 SEED_RANGE = (-2 ** 31, 2 ** 31 - 1)
 
+# Coherent sine of the benches: 491 cycles (a prime) in 1024 conversions at
+# 1 MS/s, 479.5 kHz, at -0.5 dBFS.
+SINE_POINTS = 1024
+SINE_CYCLES = 491
+SINE_AMPLITUDE_V = 0.47
+
 
 class ModelError(ValueError):
     """A model run that could not be built, run or read, or parameters it cannot take."""

@@ -126,11 +126,32 @@ harness and reads these captures:
 
     PYTHONPATH=python python3 -m adc_trim captures.csv --out result.json
 
-In the benches its tester is the converter's transfer with the residue gains that the macro fixture measures at
-codes 0, 8 and 15 at the corner's process, 1.2 V and 27 C. Missing, garbled or out-of-range captures end with an error
-and exit code 2, never with a code.
+Missing, garbled or out-of-range captures end with an error and exit code 2, never with a code. In the benches the
+tester is the real-number model (section 5) with each bank's residue fitted on the macro fixture at codes 0, 8 and
+15 at the corner's process, 1.2 V and 27 C and interpolated between, nominal thresholds and no noise. The benches
+write its captures into their run folder and the trim reads them back as the command does.
 
-## 5. Tools and set-up
+## 5. Real-number model
+
+The model in model/ is the analog part in real-number SystemVerilog under the product's own rtl/cyclic_ctrl.sv,
+run in Icarus. At each rising clock edge it takes the configuration that the logic's levels held during the cycle
+that ends, and in that order
+
+    V(0) = vtrack(t_s) - Vos + n_s,        dvtrack/dt = (VIN - vtrack) / tau(vtrack),
+    D    = +1 if u > Vth,hi + n_c,  -1 if u < Vth,lo + n_c,  else 0,   u = VIN or VO,
+    VO   = G x + c3 x^3 + c - D VREF + n_r,
+
+with x the held sample of the bank that amplifies (G, c3 and c of bank A or B, and no c on bank A's first residue)
+and VO = 0 in reset. The noise terms come from one seeded generator. The model bench takes every parameter from
+block runs of its own at the corner: each bank's residue fit at the trimmed code on the macro fixture, both
+comparator thresholds from the comparator fixture, tau against VIN from the tracking fixture, and n_s and n_r
+from the .noise estimate of the noise bench (n_s the sampled input, n_r the amplify phase and both resets of a
+residue). The comparator noise does not show in .noise and is taken as 1 mV rms, an assumption. The model then
+converts a ramp of 8500 conversions over +/-0.51 V for the histogram DNL and 1024 conversions of a 479.5 kHz sine
+(491 cycles) at -0.5 dBFS for the SNDR, and the convert bench runs it without noise on the same eight DC inputs as
+the transistor converter.
+
+## 6. Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches
 at the typical, slow-cold and fast-hot corners and judges every row; only a last line SIGNOFF PASS is signed off.
@@ -152,7 +173,7 @@ runs the shortest block benches at the corner crossings, `make mismatch` runs th
 mismatch samples a corner outside CI (about 20 to 35 CPU-minutes a sample), and `make cpu-times` prints the CPU
 time of each bench from the last whole run.
 
-## 6. Benches and CPU time
+## 7. Benches and CPU time
 
 Every bench that feeds a row runs the analog macro itself as its fixture: the bias cell on the 10 uA IREF, the
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
@@ -191,7 +212,7 @@ them, which makes it the capacitor banks' shortest bench at the corner crossings
 OpenSTA on the synthesised netlist at 10 MHz, with the switching activity of the logic testbench run on that
 netlist, because the RTL's internal names do not survive synthesis.
 
-## 7. Amplifier core layout
+## 8. Amplifier core layout
 
 The amplifier core is drawn by `layout/amp_core.py` (gdstk) in 427.4 by 101.5 um (43,371 um2). A1's and A2's input
 pairs and mirrors are common-centroid finger rows with a dummy at each end. Ca and Cb are each 16 unit cap_cmim
@@ -218,7 +239,7 @@ more than 0.32 fF into a CM control node, where the previous layout coupled 8 to
 
 ![Amplifier core layout](doc/img/amp_core_layout.png)
 
-## 8. Documents
+## 9. Documents
 
 `doc/design_review.rst` holds the review findings of the plan and of the first circuit, and the run that covers
 each. `doc/design_notes.rst` holds the design failures met while building, their fixes, and the corner crossings.
