@@ -171,9 +171,13 @@ Input tracking 8.6 ns at ss_cold
    The tracking bench read a time constant of 8.57 ns at VIN = -121 mV at ss_cold (3.67 ns at the ends of
    the swing, 0.85 ns at tt), against 5 ns. The input switches were capbank_tg1 (1 um NMOS, 4 um PMOS), which
    reach about 27 kohm when a side sits 60 mV below vcm at ss, 1.08 V, -40 C, and the top-plate switch adds
-   about 2.7 ns at every level. The input switches are now capbank_tg2, the DAC's mid gate (2 um NMOS,
-   24 um PMOS in eight fingers), and the same bench reads 3.36 to 4.37 ns at ss_cold. The switches on VO stay
-   capbank_tg1. The time constant changes with VIN, and the model's sine takes it from this bench.
+   about 2.7 ns at every level. With capbank_tg2 (2 um NMOS, 24 um PMOS in eight fingers) in their place the
+   bench read 3.36 to 4.37 ns, but the tester runs of the model bench at ss, 1.2 V, 27 C and of the convert
+   bench at tt both stopped on a timestep too small at node vcm, 0.3 ns after a clock edge (3.50 and 1.80 us),
+   where no run had stopped in the CI run before. The PMOS wells of the switches sit on vcm, and the wide
+   PMOS put far more junction there. The input switches are now capbank_tg4, with a 6 um NMOS and the 4 um
+   PMOS of capbank_tg1, and the bench reads 3.34 to 4.71 ns at ss_cold (worst at VIN = 0). The switches on VO
+   stay capbank_tg1. The time constant changes with VIN, and the model's sine takes it from this bench.
 
 1.2 Comparator, ladder, bias and phase generator
 ------------------------------------------------

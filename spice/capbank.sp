@@ -27,13 +27,15 @@ XTPP   tpp    top_b    vcm   vcm  sg13_lv_pmos w=8u l=0.13u   ; well on vcm, see
 XTPN   tpn    top_b    vcm   vcm  sg13_lv_pmos w=8u l=0.13u
 
 * bottom plates on VIN
-* The input switches are the wide DAC gate, because with capbank_tg1 the input
-* tracked with 8.6 ns at ss, 1.08 V, -40 C (27 kohm a switch 60 mV below vcm),
-* and a VIN-dependent lag distorts a fast input.
-XVSP   csp    vinp     bvin  bvin_b  vcm vss  capbank_tg2
-XVFP   cfp    vinp     bvin  bvin_b  vcm vss  capbank_tg2
-XVSN   csn    vinn     bvin  bvin_b  vcm vss  capbank_tg2
-XVFN   cfn    vinn     bvin  bvin_b  vcm vss  capbank_tg2
+* The input switches carry a wide NMOS, because with capbank_tg1 the input
+* tracked with 8.6 ns at ss, 1.08 V, -40 C (27 kohm a switch 60 mV below vcm)
+* and a VIN-dependent lag distorts a fast input. A wider PMOS would do as well
+* but puts more junction on vcm, and with capbank_tg2 here the macro fixture
+* stopped on a timestep too small at node vcm.
+XVSP   csp    vinp     bvin  bvin_b  vcm vss  capbank_tg4
+XVFP   cfp    vinp     bvin  bvin_b  vcm vss  capbank_tg4
+XVSN   csn    vinn     bvin  bvin_b  vcm vss  capbank_tg4
+XVFN   cfn    vinn     bvin  bvin_b  vcm vss  capbank_tg4
 
 * bottom plates on VO
 XOSP   csp    vop      bvo   bvo_b   vcm vss  capbank_tg1
@@ -103,6 +105,12 @@ XMP    a     en_b  b     well sg13_lv_pmos w=4u   l=0.13u
 XMN    a     en    b     vss sg13_lv_nmos w=2u   l=0.13u
 XMP    a     en_b  b     well sg13_lv_pmos w=24u  l=0.13u ng=8 ; 2.5 kohm at vcm, ss, 1.08 V, -40 C
 .ends capbank_tg2
+
+* input switch
+.subckt capbank_tg4 a b en en_b well vss
+XMN    a     en    b     vss sg13_lv_nmos w=6u   l=0.13u ; six times tg1, 4.7 ns tracking at ss_cold
+XMP    a     en_b  b     well sg13_lv_pmos w=4u   l=0.13u
+.ends capbank_tg4
 
 * summing-node switch
 * The PMOS is kept small because its junctions and gate leak into the floating
