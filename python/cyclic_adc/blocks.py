@@ -17,7 +17,7 @@ from adc_trim.trim import Tester, TrimError, capture, read_captures, trim_captur
 from adc_trim import TRIM_CODES, RESET_CODE
 from . import spice
 from .model import ModelParams, convert_dc
-from .residue import (INPUTS, TESTER_CODES, ResidueError, at_trim_conditions, bank_pairs, fixture_job,
+from .residue import (INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_terms, fixture_job,
                       read_fixture)
 
 # A StrongARM's noise does not show in .noise, and ngspice's devices are silent
@@ -28,21 +28,8 @@ COMPARATOR_NOISE_V = 1e-3
 
 def fit_cubic(x, y):
     """Least-squares G, c3 and c of y = G x + c3 x^3 + c, and the rms residual (V)."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape:
-        raise ResidueError("residue pairs must be two vectors of one length")
-    if x.size < 5:
-        raise ResidueError(f"{x.size} residues are too few for a cubic fit")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ResidueError("residues hold values that are not numbers")
-    if np.ptp(x) < 0.5:
-        raise ResidueError(f"residues span only {np.ptp(x):.3f} V")
-    matrix = np.column_stack([x, x ** 3, np.ones_like(x)])
-    solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
-    residual = y - matrix @ solution
-    gain, cubic, constant = (float(value) for value in solution)
-    return gain, cubic, constant, float(np.sqrt(np.mean(residual ** 2)))
+    (gain, cubic, constant), residual = fit_terms(x, y, (1, 3, 0), 5, 0.5)
+    return gain, cubic, constant, residual
 
 
 def residue_params(conversions):

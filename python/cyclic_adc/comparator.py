@@ -54,19 +54,7 @@ class Threshold:
 
 def read_waves(path):
     """Columns of an ngspice wrdata file (single scale, vector names on top)."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ComparatorError(f"cannot read {path}: {error}") from error
-    if tuple(names) != COLUMNS:
-        raise ComparatorError(f"{path}: columns {names}, expected {list(COLUMNS)}")
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise ComparatorError(f"{path}: garbled or empty data")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ComparatorError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return spice.read_table(path, COLUMNS, ComparatorError)
 
 
 def crossings(time, values, level, rising=True):

@@ -154,22 +154,29 @@ def check_coverage(x, decided, name="bank"):
         raise ResidueError(f"{name}: " + ", ".join(lacking))
 
 
-def fit_line(x, y):
-    """Least-squares G and c of y = G x + c, and the rms residual (V)."""
+def fit_terms(x, y, powers, least, span_v):
+    """Least-squares coefficients of y = sum(a_p x^p) over the powers, in their
+    order, and the rms residual (V)."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape:
         raise ResidueError("residue pairs must be two vectors of one length")
-    if x.size < 4:
-        raise ResidueError(f"{x.size} residues are too few for a gain")
+    if x.size < least:
+        raise ResidueError(f"{x.size} residues are too few for {len(powers)} terms")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise ResidueError("residues hold values that are not numbers")
-    if np.ptp(x) < VREF / 2:
+    if np.ptp(x) < span_v:
         raise ResidueError(f"residues span only {np.ptp(x):.3f} V")
-    matrix = np.column_stack([x, np.ones_like(x)])
-    (gain, constant), *_ = np.linalg.lstsq(matrix, y, rcond=None)
-    residual = y - matrix @ np.array([gain, constant])
-    return float(gain), float(constant), float(np.sqrt(np.mean(residual ** 2)))
+    matrix = np.column_stack([x ** power for power in powers])
+    solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    residual = y - matrix @ solution
+    return [float(value) for value in solution], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_line(x, y):
+    """Least-squares G and c of y = G x + c, and the rms residual (V)."""
+    (gain, constant), residual = fit_terms(x, y, (1, 0), 4, VREF / 2)
+    return gain, constant, residual
 
 
 @dataclass

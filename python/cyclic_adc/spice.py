@@ -15,6 +15,8 @@ import subprocess
 import sys
 import threading
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -201,6 +203,24 @@ def _run_side_by_side(jobs, timeout_s, keep):
 def read(path):
     with open(path) as handle:
         return handle.read()
+
+
+def read_table(path, columns, error):
+    """Columns of an ngspice wrdata file (single scale, vector names on top),
+    which must be exactly the given ones; anything else raises error."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise error(f"cannot read {path}: {failure}") from failure
+    if tuple(names) != tuple(columns):
+        raise error(f"{path}: columns {names}, expected {list(columns)}")
+    if data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise error(f"{path}: garbled or empty data")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise error(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def cpu_seconds():

@@ -145,19 +145,7 @@ def stimulus(steps, first_edge_ns=FIRST_EDGE_NS, lead_edges=LEAD_EDGES, ramp_ns=
 
 def read_waves(path):
     """Columns of the fixture's wrdata file (single scale, vector names on top)."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise TrackingError(f"cannot read {path}: {error}") from error
-    if tuple(names) != COLUMNS:
-        raise TrackingError(f"{path}: columns {names}, expected {list(COLUMNS)}")
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise TrackingError(f"{path}: garbled or empty data")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise TrackingError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return spice.read_table(path, COLUMNS, TrackingError)
 
 
 def mean_between(time, values, start, stop, count=41):
