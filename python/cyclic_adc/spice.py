@@ -8,12 +8,15 @@ signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and works in $SIGNOFF_DIR. Decks
 here print their results as `name = number`; a run whose ngspice fails, or
 that misses a result it was asked for, raises BenchError.
 """
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 
 import numpy as np
 
@@ -99,6 +102,45 @@ def assemble(deck_text, header, netlist, includes=(), overrides=(), control=()):
     return "\n".join([lines[0]] + head + body + [".end"]) + "\n"
 
 
+# ------------------------------------------------------------------------------
+# Slots
+# ------------------------------------------------------------------------------
+
+# Sign-off runs many benches at once, each with several ngspice runs. Past one
+# run a core, the runs only share the cores and the cache, and each one took
+# about twice the CPU time. Every run therefore waits for one of the machine's
+# slots, one a core, held by a lock file for as long as the run lives.
+SLOTS = os.path.join(tempfile.gettempdir(), "cyclic_adc_ngspice_slots")
+SLOT_POLL_S = 0.5
+
+
+def slot_count():
+    return len(os.sched_getaffinity(0))
+
+
+def _take_slot():
+    os.makedirs(SLOTS, exist_ok=True)
+    while True:
+        for index in range(slot_count()):
+            handle = open(os.path.join(SLOTS, f"slot{index}"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(SLOT_POLL_S)
+
+
+def _free_slot_when_done(process, handle):
+    """Frees the slot as the run ends, whether or not anyone has read its result
+    yet, so that runs started one after another from several benches never wait
+    on each other."""
+    def wait_and_free():
+        process.wait()
+        handle.close()
+    threading.Thread(target=wait_and_free, daemon=True).start()
+
+
 def _start(name, deck_text, folder, header, netlist, includes=(), overrides=(), control=()):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -106,8 +148,15 @@ def _start(name, deck_text, folder, header, netlist, includes=(), overrides=(), 
 
     # ngspice writes straight to its log. Through a pipe that is read only
     # after the runs before it, a run stalls once the pipe is full.
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    slot = _take_slot()
+    try:
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except BaseException:
+        slot.close()
+        raise
+    _free_slot_when_done(process, slot)
+    return process
 
 
 def _finish(name, folder, process, expect, timeout_s):

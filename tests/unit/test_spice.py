@@ -29,6 +29,13 @@ elif name == "first":
             sys.exit(0)
         time.sleep(0.05)
     sys.exit(3)
+elif name.startswith("serial"):
+    with open(os.path.join(folder, "serial.txt"), "a") as handle:
+        handle.write(f"{name} start {time.time()}\\n")
+    time.sleep(0.5)
+    with open(os.path.join(folder, "serial.txt"), "a") as handle:
+        handle.write(f"{name} end {time.time()}\\n")
+    print("figure = 4")
 elif name == "stuck":
     time.sleep(30)
 elif name.startswith("flaky"):
@@ -51,6 +58,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     program.chmod(program.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice, "SLOTS", str(tmp_path / "slots"))
     folder = tmp_path / "runs"
     folder.mkdir()
     return str(folder)
@@ -90,3 +98,21 @@ def test_timestep_stop_without_or_after_a_repeat_fails(fake_ngspice):
         spice.run_all([job("flaky_again", fake_ngspice, tighter=[".option loose"])], timeout_s=20)
     kept = spice.run_all([job("flaky_kept", fake_ngspice)], timeout_s=20, keep=(spice.TimestepError,))
     assert isinstance(kept[0], spice.TimestepError)
+
+
+def test_one_slot_runs_one_at_a_time(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(spice, "slot_count", lambda: 1)
+    results = spice.run_all([job("serial_a", fake_ngspice), job("serial_b", fake_ngspice)], timeout_s=20)
+    assert [result["figure"] for result in results] == [4, 4]
+    with open(os.path.join(fake_ngspice, "serial.txt")) as handle:
+        events = [line.split() for line in handle]
+    assert [(name, what) for name, what, _ in events] == [("serial_a", "start"), ("serial_a", "end"),
+                                                         ("serial_b", "start"), ("serial_b", "end")]
+
+
+def test_two_slots_run_side_by_side(fake_ngspice, monkeypatch):
+    monkeypatch.setattr(spice, "slot_count", lambda: 2)
+    spice.run_all([job("serial_a", fake_ngspice), job("serial_b", fake_ngspice)], timeout_s=20)
+    with open(os.path.join(fake_ngspice, "serial.txt")) as handle:
+        events = [line.split() for line in handle]
+    assert [what for _, what, _ in events[:2]] == ["start", "start"]
