@@ -552,6 +552,14 @@ make main silent for 15 minutes
    tables and the codes. The converter runs now write a line to standard error as each starts and ends, which
    the bench's log takes at once, and `make main` follows that log while the bench runs.
 
+Trim fit between two minima
+   On the model tester at tt (tester run of the model bench on this build) the trim's fitted gain error steps
+   from -0.028 % at code 3 to +0.079 % at code 4 and stays near +0.08 % up to code 7, where the tester's
+   residues move by about 0.02 % a code. The squared code error against a single residue gain has two minima
+   about 0.17 % apart (near 1.9995 and 2.0016), because the two banks' gains differ and the residues carry a
+   cubic term, and the least one changes sides between codes 3 and 4. The trim then picks a code up to about
+   0.1 % from the best. This is not fixed yet.
+
 2. Corner crossings
 ===================
 

@@ -155,9 +155,10 @@ the transistor converter.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches
 at the typical, slow-cold and fast-hot corners and judges every row; only a last line SIGNOFF PASS is signed off.
-It also needs ngspice 45 with d_cosim and Icarus Verilog, Yosys, OpenSTA and the OpenROAD flow scripts, and the
-IHP SG13G2 kit under `$PDK_ROOT`, with KLayout, Magic and Netgen for the drawn core. Python 3 needs numpy and
-gdstk, and pytest for the tests (`requirements.txt`).
+It also needs ngspice 45 with d_cosim and Icarus Verilog (the logic in co-simulation and the real-number model),
+Yosys, OpenSTA and the OpenROAD flow scripts, and the IHP SG13G2 kit under `$PDK_ROOT`, with KLayout, Magic and
+Netgen for the drawn core. Python 3 needs numpy, gdstk and matplotlib, and pytest for the tests
+(`requirements.txt`). The trim package python/adc_trim needs numpy alone.
 
 Two commands do all set-up and work:
 
@@ -170,8 +171,9 @@ Two commands do all set-up and work:
 runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, `make layout` draws the amplifier
 core into build/layout/amp_core.gds (`make layout-image` renders doc/img/amp_core_layout.png), `make crossings`
 runs the shortest block benches at the corner crossings, `make mismatch` runs the residue bench on its six
-mismatch samples a corner outside CI (about 20 to 35 CPU-minutes a sample), and `make cpu-times` prints the CPU
-time of each bench from the last whole run.
+mismatch samples a corner outside CI (about 20 to 35 CPU-minutes a sample), `make cpu-times` prints the CPU
+time of each bench from the last whole run, and `make plots` draws the datasheet's curves from it into doc/img.
+`make main` prints a line as each converter run starts and ends.
 
 ## 7. Benches and CPU time
 
@@ -241,5 +243,6 @@ more than 0.32 fF into a CM control node, where the previous layout coupled 8 to
 
 ## 9. Documents
 
-`doc/design_review.rst` holds the review findings of the plan and of the first circuit, and the run that covers
-each. `doc/design_notes.rst` holds the design failures met while building, their fixes, and the corner crossings.
+`doc/datasheet.rst` is the converter's datasheet. `doc/design_review.rst` holds the review findings of the plan
+and of the first circuit, and the run that covers each. `doc/design_notes.rst` holds the design failures met
+while building, their fixes, and the corner crossings.
