@@ -89,54 +89,60 @@ ff_hot     ff       1.32 V  125 C        best case
 =========  =======  ======  ===========  =====================
 
 The converter rows are given below, one row a figure with the corners in columns. Typ is the tt column, and Min
-and Max are taken over the corners. The run 8e3bc08 is the whole run of ``.ci/run`` on a clean
-clone of commit 8e3bc08, which ended SIGNOFF OPEN for the converter, with every open row listed as pending, and
-SIGNOFF PASS for the core. The run d8cbf5c is ``make mismatch`` on commit d8cbf5c. The source "extracted" is a
-transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
-transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model" is
-the real-number model with block parameters from such simulations at the corner. A cell "--" was not run, and a
-row without a run has not been measured in a whole run yet.
+and Max are taken over the corners. The run e2168ca is ``signoff run signoff/adc.toml --release`` on commit
+e2168ca, run once on the development machine. It ended SIGNOFF FAIL, because its residue bench at ss_cold ran
+out of its 90 minutes while up to 16 ngspice runs shared 8 cores, so that bench's ss_cold cells are "--", and the
+gain error after trim at ss_cold comes from the model bench's fixture run at the same trim code in that run. The
+run 8e3bc08 is the whole run of ``.ci/run`` on a clean clone of commit 8e3bc08, whose amplifier core is the
+present one. The run d8cbf5c is ``make mismatch`` on commit d8cbf5c. The source "extracted" is a transistor
+simulation in which the amplifier core is the netlist extracted from its drawn layout, with each transistor's
+fingers merged, and the other blocks are schematics with estimated wire loads. The source "model" is the
+real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
 
-============================================  =========  ======  =============  ======  ======  ======  =========  =======
-Parameter                                     Limit      tt      ss_cold        ff_hot  Min     Max     Source     Run
-============================================  =========  ======  =============  ======  ======  ======  =========  =======
-Residue gain error after trim (%)             max 0.4    0.0677  0.4302 missed  0.0565  0.0565  0.4302  extracted  8e3bc08
-Same, worst of 6 mismatch samples (%)         max 0.4    0.0548  0.7243 missed  0.1110  0.0548  0.7243  extracted  d8cbf5c
-Residue gain error before trim, code 8 (%)    reported   0.0547  0.5201         0.0207  0.0207  0.5201  extracted  8e3bc08
-Trim code kept                                --         4       3              6       3       6       extracted  8e3bc08
-Reset release ahead of step-5 closings (ns)   min 0.3    0.800   0.987          0.596   0.596   0.987   extracted  8e3bc08
-Phase margin, active-feedback loop (deg)      min 55     70.85   67.07          68.66   67.07   70.85   extracted  8e3bc08
-Phase margin, A2 loop (deg)                   min 45     92.29   91.68          89.63   89.63   92.29   extracted  8e3bc08
-Phase margin, CM loops (deg)                  min 45     85.96   88.72          88.21   85.96   88.72   extracted  8e3bc08
-Phase margin, core alone with its load (deg)  min 55     72.67   73.82          71.11   71.11   73.82   extracted  8e3bc08
-Eight DC inputs after power-up, code 8 (LSB)  max 1      0       --             --      0       0       extracted  8e3bc08
-Eight DC inputs after trim (LSB)              max 1      0       0              0       0       0       extracted  8e3bc08
-Supply power with comparators and logic (mW)  max 1.2    0.913   --             --      0.913   0.913   extracted  8e3bc08
-Noise at 125 C, .noise estimate (uV rms)      max 500    420.5   409.7          459.2   409.7   459.2   extracted  8e3bc08
-Comparator threshold error (mV)               max 62.5   3.01    3.00           2.71    2.71    3.01    schematic  8e3bc08
-Same, worst of 6 tt mismatch samples (mV)     max 62.5   21.0    --             --      21.0    21.0    schematic  8e3bc08
-Comparator decision time (ns)                 max 2.5    0.90    1.48           0.61    0.61    1.48    schematic  8e3bc08
-Input tracking time constant, bank A (ns)     max 5      --      --             --      --      --      extracted
-DNL, ramp histogram (LSB)                     max 0.5    --      --             --      --      --      model
-Missing codes                                 max 0      --      --             --      --      --      model
-SNDR, input near 480 kHz (dB)                 min 46     --      --             --      --      --      model
-Model against transistors, DC inputs (LSB)    max 1      --      --             --      --      --      model
-============================================  =========  ======  =============  ======  ======  ======  =========  =======
+============================================  ========  ======  =============  ======  ======  ======  ============  =======
+Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
+============================================  ========  ======  =============  ======  ======  ======  ============  =======
+Residue gain error after trim (%)             max 0.4   0.0543  0.4032 missed  0.1043  0.0543  0.4032  extracted     e2168ca
+Same, worst of 6 mismatch samples (%)         max 0.4   0.0548  0.7243 missed  0.1110  0.0548  0.7243  extracted     d8cbf5c
+Residue gain error before trim, code 8 (%)    reported  0.0515  --             0.0229  0.0229  0.0515  extracted     e2168ca
+Trim code kept                                --        3       2              4       2       4       model tester  e2168ca
+Reset release ahead of step-5 closings (ns)   min 0.3   0.800   --             0.596   0.596   0.800   extracted     e2168ca
+Phase margin, active-feedback loop (deg)      min 55    70.92   67.27          68.74   67.27   70.92   extracted     e2168ca
+Phase margin, A2 loop (deg)                   min 45    92.31   91.83          89.66   89.66   92.31   extracted     e2168ca
+Phase margin, CM loops (deg)                  min 45    86.01   88.80          88.26   86.01   88.80   extracted     e2168ca
+Phase margin, core alone with its load (deg)  min 55    72.67   73.82          71.11   71.11   73.82   extracted     8e3bc08
+Eight DC inputs after power-up, code 8 (LSB)  max 1     0       --             --      0       0       extracted     e2168ca
+Eight DC inputs after trim (LSB)              max 1     0       0              0       0       0       extracted     e2168ca
+Model against transistors, DC inputs (LSB)    max 1     0       1              0       0       1       model         e2168ca
+DNL, ramp histogram (LSB)                     max 0.5   0.203   0.233          0.205   0.203   0.233   model         e2168ca
+INL, ramp histogram (LSB)                     --        0.414   0.538          0.537   0.414   0.538   model         e2168ca
+Missing codes                                 max 0     0       0              0       0       0       model         e2168ca
+SNDR, 479.5 kHz at -0.5 dBFS (dB)             min 46    48.77   48.06          48.34   48.06   48.77   model         e2168ca
+THD, same input (dB)                          --        -59.9   -55.7          -57.9   -59.9   -55.7   model         e2168ca
+Input tracking time constant, bank A (ns)     max 5     0.596   4.705          0.257   0.257   4.705   schematic     e2168ca
+SNDR with the measured tracking alone (dB)    min 46    49.35   48.84          49.37   48.84   49.37   model         e2168ca
+Supply power with comparators and logic (mW)  max 1.2   0.913   --             --      0.913   0.913   extracted     e2168ca
+Noise at 125 C, .noise estimate (uV rms)      max 500   415.8   405.2          454.6   405.2   454.6   extracted     e2168ca
+Comparator threshold error (mV)               max 62.5  3.01    3.00           2.71    2.71    3.01    schematic     e2168ca
+Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             --      21.0    21.0    schematic     e2168ca
+Comparator decision time (ns)                 max 2.5   0.90    1.48           0.61    0.61    1.48    schematic     e2168ca
+============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
 The residue gain error after trim is missed at ss_cold. The code is trimmed at 1.2 V and 27 C and held at 1.08 V
 and -40 C, where the differential reset shorts across A1's and A2's inputs grow to 27 and 3.3 kohm and leave part
 of each residue for the next one. Under mismatch four of six ss_cold samples miss the limit, and CI does not run
 the samples because the 18 runs, each trimming again, do not fit its time. The specification judges the power-up
 and power rows at tt only. The comparator's mismatch samples run at tt only, because 21 sample runs took about 90
-CPU-minutes. The phase margins are the worst over trim codes 0, 8, 15 and the kept code, and the core alone also reads 73.43 deg
-at ss, 1.32 V, -40 C. The noise row is an estimate from .noise with the sampled kT/C added, at 125 C at each
-process and supply.
+CPU-minutes. The phase margins are the worst over trim codes 0, 8 and 15, over which each margin must be
+monotonic, and the core alone also reads 73.43 deg at ss, 1.32 V, -40 C. The noise row is an estimate from .noise
+with the sampled kT/C added, at 125 C at each process and supply. The model takes that estimate at the corner's
+own temperature, and an assumed comparator noise of 1 mV rms.
 
-The model bench and the tracking bench have not run in a whole run, so the last five rows are not measured yet.
 The stretch goal of a gain error after trim of at most 0.15 % is met at tt and ff_hot and missed at ss_cold, and
-that of an SNDR of at least 48 dB is not measured yet.
+that of an SNDR of at least 48 dB is met at every corner on the model.
 
-The digital and layout rows have no corners. They are given below from the run 8e3bc08.
+The digital and layout rows have no corners. They are given below from the run e2168ca, and the core's DRC and
+LVS from the run 8e3bc08.
 
 ==================================================  =========  =======================  ====================
 Parameter                                           Limit      Figure                   Source
@@ -240,17 +246,32 @@ gains, offsets_v              G and offset of every code, keyed by the code as t
 8. Typical characteristics
 ==========================
 
-``make plots`` draws the curves from the last whole run. No whole run has made four of them yet, so they are
-not shown: each bank's residue transfer at tt and its deviation from a line (residue_tt.png, extracted core), DNL
-and INL at the worst-DNL corner (dnl_inl.png, model), the spectrum at the worst-SNDR corner (spectrum.png, model)
-and the fitted gain error of every trim code at tt (trim_tt.png, trim on the model tester).
+``make plots`` draws the curves below from the last whole run, here the run e2168ca.
 
-The loop gains of the amplify phase at tt and trim code 8 are shown below. They come from the CI run of commit
-f629972, with earlier fixtures and the schematic core.
+Each bank's residue transfer at tt and its deviation from a straight line are shown below (the model bench's
+fixture at the trimmed code, extracted core).
+
+.. image:: img/residue_tt.png
+
+The DNL and INL at the corner with the worst DNL are shown below (model).
+
+.. image:: img/dnl_inl.png
+
+The output spectrum at the corner with the worst SNDR is shown below (model).
+
+.. image:: img/spectrum.png
+
+The fitted residue gain error of every trim code at tt, as the trim reads it from DOUT of the model tester, is
+shown below. It steps between codes 3 and 4 because the squared code error against one residue gain has two
+minima there (design notes, section 1.6).
+
+.. image:: img/trim_tt.png
+
+The loop gains of the amplify phase at tt and trim code 8 are shown below (extracted core).
 
 .. image:: img/loop_gain_tt.png
 
-The difference VO - VX over the residue range at tt, from the same run and the schematic core, is shown below.
+The difference VO - VX over the residue range at tt is shown below (extracted core).
 
 .. image:: img/vo_vx_tt.png
 
