@@ -552,6 +552,16 @@ make main silent for 15 minutes
    tables and the codes. The converter runs now write a line to standard error as each starts and ends, which
    the bench's log takes at once, and `make main` follows that log while the bench runs.
 
+Release run out of minutes
+   The run of ``signoff run signoff/adc.toml --release`` on commit e2168ca took 91 minutes and ended SIGNOFF
+   FAIL: the residue bench at ss_cold had not finished after its 90 minutes. Sign-off had started up to 16
+   ngspice runs at once on 8 cores, and each run took about 2.5 times the CPU time of a run alone (about 200
+   CPU-s per simulated microsecond of the macro fixture against 80). A comparison of two mdac_residue runs side
+   by side under that load, one with the input switches of this build and one with capbank_tg1, was stopped
+   before either ended, so the wider input NMOS is not ruled out as a part of the cost. The ss_cold corner run
+   had also stopped at node vcm at 6.0 us and was repeated at the tighter reltol. Every ngspice run of the benches now takes one of the machine's slots, one a
+   core, before it starts, and the benches that may wait for slots have more minutes.
+
 Trim fit between two minima
    On the model tester at tt (tester run of the model bench on this build) the trim's fitted gain error steps
    from -0.028 % at code 3 to +0.079 % at code 4 and stays near +0.08 % up to code 7, where the tester's
