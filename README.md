@@ -34,18 +34,18 @@ The signal path and the control are shown below.
 
 ## 2. Results
 
-The table gives each row of the specification with its figures from `signoff run signoff/adc.toml --release`
-on commit e2168ca (the code of this build), run once on the development machine, and from the core's sign-off
-of the CI run on commit 8e3bc08, whose core is unchanged. The release run ended SIGNOFF FAIL: its residue bench
-at ss_cold ran out of its 90 minutes while up to 16 ngspice runs shared 8 cores (section 7), so gain_error at
-ss_cold comes from the model bench's fixture at the same code, and the other rows in `signoff/pending` stay open.
-The transistor figures come from simulations in which the amplifier core is the netlist extracted from its drawn
-layout (with each transistor's fingers merged) and the other blocks are schematics with estimated wire loads. The
-model figures come from the real-number model with that corner's block parameters.
+The table gives each row of the specification with its figures from the clean-clone run of `.ci/run` on commit
+3e51ae9 (the code of this build), whose figures equal those of `signoff run signoff/adc.toml --release` on commit
+e2168ca, run once before it. The release run ended SIGNOFF FAIL, because its residue bench at ss_cold ran out of
+its 90 minutes while up to 16 ngspice runs shared 8 cores (section 7); the CI run read that bench in full. The
+core's rows come from the CI run on commit 8e3bc08, whose core is unchanged. The transistor figures come from
+simulations in which the amplifier core is the netlist extracted from its drawn layout (with each transistor's
+fingers merged) and the other blocks are schematics with estimated wire loads. The model figures come from the
+real-number model with that corner's block parameters.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Residue gain error after trim | at most 0.4 % | 0.4032 %, missed (bank A, trim code 2, from the model bench's fixture); tt 0.0543 % at code 3, ff_hot 0.1043 % at code 4 | ss_cold | residue, model | extracted core |
+| Residue gain error after trim | at most 0.4 % | 0.4032 %, missed (bank A, trim code 2); tt 0.0543 % at code 3, ff_hot 0.1043 % at code 4 | ss_cold | residue | extracted core |
 | Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI; `make mismatch` on d8cbf5c: 0.7243 % at ss_cold sample 5, four of six ss_cold samples missed (tt 0.0548, ff_hot 0.1110 worst) | ss_cold | residue | extracted core, pending |
 | Residue gain error before trim (reported) | none | 0.0515 % at tt, 0.0229 % at ff_hot (code 8); codes 0 and 15 read -0.112 and +0.208 % at tt | | residue | extracted core |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800) | | residue | extracted core |
