@@ -69,6 +69,8 @@ def main():
     print(f"fixture_gain_error_b_pct = {fixture.error_b_pct():.4f}")
     print(f"gain_difference_a_pct = {converter.error_a_pct() - fixture.error_a_pct():.4f}")
     print(f"gain_difference_b_pct = {converter.error_b_pct() - fixture.error_b_pct():.4f}")
+    differences = (converter.error_a_pct() - fixture.error_a_pct(), converter.error_b_pct() - fixture.error_b_pct())
+    print(f"gain_difference_pct = {max(abs(value) for value in differences):.4f}")
     print(f"converter_offset_a_mv = {converter.offset_a_v * 1e3:.4f}")
     print(f"converter_offset_b_mv = {converter.offset_b_v * 1e3:.4f}")
     print(f"converter_fit_residual_uv = {converter.residual_v * 1e6:.2f}")

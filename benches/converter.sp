@@ -19,8 +19,9 @@
 .csparam tstop={tsamp0 + nconv*1u}
 .csparam tpower_from={tsamp0 - 300n}
 .csparam tpower={tsamp0 - 300n + nconv*1u}
-.param reltol_tran=5e-4
+.param reltol_tran=5e-4 tmax_tran=2n
 .csparam reltol_tran={reltol_tran}
+.csparam tmax_tran={tmax_tran}
 .csparam tsamp0={tsamp0}
 
 * supply and bench references
@@ -90,7 +91,7 @@ save vdd#branch valid d0 d1 d2 d3 d4 d5 d6 d7 xadc.vop xadc.von vinp vinn vrefp 
 * The converter is decided to within a code, so a reltol of 5e-4 serves here.
 * 1e-3 and 2e-3 ran into 'timestep too small' at cycle edges.
 option method=gear reltol=$&reltol_tran
-tran 0.5n $&tstop 0 2n uic
+tran 0.5n $&tstop 0 $&tmax_tran uic
 
 * supply power over whole conversions, from the first tracking cycle
 meas tran supply_avg avg vdd#branch from=$&tpower_from to=$&tpower

@@ -29,8 +29,9 @@
 .csparam tsamp0={tsamp0}
 .csparam tstop={tsamp0 + nconv*1u - 250n}
 .csparam nconv={nconv}
-.param reltol_tran=1e-4
+.param reltol_tran=1e-4 tmax_tran=0.5n
 .csparam reltol_tran={reltol_tran}
+.csparam tmax_tran={tmax_tran}
 .func bit(c, b) {floor(c/2**b) - 2*floor(c/2**(b+1))}
 
 * ------------------------------------------------------------------------------
@@ -167,8 +168,12 @@ save xadc.vop xadc.von vinp vinn vrefp vrefn dec_hi dec_lo xadc.rst
 * too small at node vcm, 0.3 ns after a clock edge, with gear and the
 * trapezoidal rule, with step ceilings of 2, 1 and 0.5 ns, and with 100 Newton
 * iterations a time point alike.
+* With the reset window of phasegen lengthened, a 2 ns step ceiling stopped on
+* a timestep too small at node vcm, 0.3 ns into a rising clock edge, at every
+* process at 1.2 V and 27 C, and again at reltol 5e-5. A 0.5 ns ceiling runs
+* through at about the same CPU time.
 option method=gear reltol=$&reltol_tran
-tran 0.1n $&tstop 0 2n uic
+tran 0.1n $&tstop 0 $&tmax_tran uic
 let vo = v(xadc.vop) - v(xadc.von)
 let vi = v(vinp) - v(vinn)
 let vr = v(vrefp) - v(vrefn)

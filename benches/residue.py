@@ -12,7 +12,7 @@ from cyclic_adc import RESET_CODE, spice                                    # no
 from cyclic_adc.blocks import trim_from                                    # noqa: E402
 from cyclic_adc.model import ModelError                                    # noqa: E402
 from cyclic_adc.residue import (TESTER_CODES, ResidueError, at_trim_conditions,  # noqa: E402
-                                draw_spread, run_fixtures, tester_job)
+                                draw_spread, run_fixtures, tester_job, worse_memory)
 
 
 def main():
@@ -40,10 +40,12 @@ def main():
 
     # the corner with the code held
     at_corner = dict(done[-1].gains)
+    memory = dict(done[-1].memory)
     if result.code not in at_corner:
         held = run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
         done += held
         at_corner[result.code] = held[0].gains[result.code]
+        memory[result.code] = held[0].memory[result.code]
     corner = at_corner[result.code]
 
     print(f"trim_code = {result.code}")
@@ -58,6 +60,9 @@ def main():
     print(f"offset_b_mv = {corner.offset_b_v * 1e3:.4f}")
     print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
     print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
+    print(f"memory_a_mv_per_v = {memory[result.code]['a'] * 1e3:.3f}")
+    print(f"memory_b_mv_per_v = {memory[result.code]['b'] * 1e3:.3f}")
+    print(f"memory_mv_per_v = {worse_memory(memory[result.code]) * 1e3:.3f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
     print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
@@ -67,11 +72,10 @@ def sample(header, netlist, folder, supply):
     """One mismatch sample: the tester codes at trim conditions, then the held code at the corner."""
     done = run_fixtures([tester_job(header)], folder, netlist)
     result = trim_from(done[0], folder)
-    if at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"])) and result.code in done[0].gains:
-        corner = done[0].gains[result.code]
-    else:
+    if not (at_trim_conditions(supply, float(os.environ["SIGNOFF_TEMP"])) and result.code in done[0].gains):
         done += run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
-        corner = done[-1].gains[result.code]
+    corner = done[-1].gains[result.code]
+    memory = done[-1].memory[result.code]
     print(f"trim_code = {result.code}")
     print(f"trim_gain = {result.gain:.6f}")
     print(f"gain_error_pct = {abs(corner.error_pct()):.4f}")
@@ -79,6 +83,7 @@ def sample(header, netlist, folder, supply):
     print(f"gain_b_trimmed = {corner.gain_b:.6f}")
     print(f"tester_code0_pct = {done[0].gains[0].error_pct():.4f}")
     print(f"tester_code15_pct = {done[0].gains[15].error_pct():.4f}")
+    print(f"memory_mv_per_v = {worse_memory(memory) * 1e3:.3f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
     print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -21,7 +21,10 @@ XICK2  ckb     ck      vdd vss  phasegen_inv wn=1u   wp=2u
 * corner although the starved stages move by 1.6x from ff_hot to ss_cold.
 XD2    ck      c2      vdd vss  phasegen_dly ls=0.5u cw=1u
 XD3    c2      c3      vdd vss  phasegen_dly ls=0.5u cw=2u
-XD5    c3      c5      vdd vss  phasegen_dly ls=2u   cw=6.5u
+* The reset window (step 3 to step 5) is twice the first cut. At ss, 1.08 V,
+* -40 C the mid-rail reset gates reach 27 kohm, and the shorter window left a
+* memory of the last residue worth +0.44 % of gain there.
+XD5    c3      c5      vdd vss  phasegen_dly ls=2u   cw=9.2u
 XIC3   c3      c3b     vdd vss  phasegen_inv
 
 * windows

@@ -34,6 +34,7 @@ def trim_bits(code):
 
 
 RELTOL_RETRY = 1e-4
+TMAX_RETRY = "0.5n"
 VALID_AFTER_NS = 750.0           # falling edge of cycle 8 after the first sampling edge
 VALID_WINDOW_NS = 20.0
 
@@ -61,7 +62,7 @@ def converter_job(name, folder, header, netlist, code, vin, ramp_s):
                                                  for name in ("code", "valid_ns")]
     return dict(name=name, deck_text=body, folder=folder, header=header, netlist=netlist, includes=PARENTS,
                 overrides=overrides, control=waves_control(name, WAVES), expect=expect,
-                tighter=[f".param reltol_tran={RELTOL_RETRY}"])
+                tighter=[f".param reltol_tran={RELTOL_RETRY} tmax_tran={TMAX_RETRY}"])
 
 
 WAVES = {"vo": "v(xadc.vop) - v(xadc.von)", "vi": "v(vinp) - v(vinn)", "vr": "v(vrefp) - v(vrefn)",

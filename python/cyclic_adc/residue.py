@@ -218,6 +218,35 @@ def residue_gain(conversions, coverage=True):
                        max(residual_a, residual_b), len(conversions))
 
 
+def memory_terms(conversions):
+    """Each bank's coefficient (V/V) on the residue before V(k) in a fit of
+    V(k+1) + D(k+1) VREF = G V(k) + m V(k-1) + c, the part of an older residue
+    that a reset left behind."""
+    if not conversions:
+        raise ResidueError("no conversions to fit")
+    terms = {}
+    for bank in ("a", "b"):
+        steps = [k for k in range(1, CYCLES - 1) if (k % 2 == 0) == (bank == "a")]
+        rows, y = [], []
+        for conversion in conversions:
+            for k in steps:
+                rows.append((conversion.residues[k], conversion.residues[k - 1], 1.0))
+                y.append(conversion.residues[k + 1] + conversion.decisions[k] * conversion.vref[k + 1])
+        matrix, y = np.asarray(rows, dtype=float), np.asarray(y, dtype=float)
+        if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(y))):
+            raise ResidueError("residues hold values that are not numbers")
+        if len(y) < 5 or np.linalg.matrix_rank(matrix) < 3:
+            raise ResidueError(f"bank {bank.upper()}: too few distinct residues for the memory term")
+        solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        terms[bank] = float(solution[1])
+    return terms
+
+
+def worse_memory(terms):
+    """The larger memory term of the banks, with its sign."""
+    return max(terms.values(), key=abs)
+
+
 def thresholds(conversions):
     """Brackets of the two comparator thresholds (V) from every residue and its decision:
     the largest residue decided below and the smallest decided above each one."""
@@ -346,6 +375,7 @@ def fixture_job(name, folder, header, netlist, codes, inputs=INPUTS):
 @dataclass
 class FixtureRun:
     gains: dict                  # ResidueGain for each code
+    memory: dict                 # memory terms of both banks for each code
     conversions: list
     reset_lead_s: float
     caps_af: list
@@ -357,13 +387,15 @@ def read_fixture(job, figures, codes, supply, inputs=INPUTS):
     tsamp0 = figures["tsamp0_ns"] * 1e-9
     count = len(codes) * len(inputs)
     conversions = read_conversions(columns, time, tsamp0, count, supply)
-    gains = {}
+    gains, memory = {}, {}
     for index, code in enumerate(codes):
-        gains[code] = residue_gain(conversions[index * len(inputs):(index + 1) * len(inputs)])
+        at_code = conversions[index * len(inputs):(index + 1) * len(inputs)]
+        gains[code] = residue_gain(at_code)
+        memory[code] = memory_terms(at_code)
     lead = reset_lead(time, columns["rst"], [columns[node] for node in CLOSINGS], amplify_edges(tsamp0, count),
                       supply)
     caps = [figures[f"cap_{index}_af"] for index in range(len(CAP_PROBES))]
-    return FixtureRun(gains, conversions, lead, caps)
+    return FixtureRun(gains, memory, conversions, lead, caps)
 
 
 def run_fixtures(runs, folder, netlist):

@@ -6,7 +6,8 @@ import pytest
 
 from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage,
                                 conversions_from_figures, decision_of, draw_spread, fit_line, printed_count,
-                                read_conversions, reset_lead, residue_gain, sample, thresholds)
+                                memory_terms, read_conversions, reset_lead, residue_gain, sample, thresholds,
+                                worse_memory)
 
 VREF = 0.5
 
@@ -21,6 +22,20 @@ def convert(vin, gain_a=2.0, gain_b=2.0, constant_a=0.0, constant_b=0.0, high=0.
         if k < 7:
             gain, constant = (gain_a, constant_a) if k % 2 == 0 else (gain_b, constant_b)
             residues.append(gain * value - level * VREF + constant)
+    return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
+
+
+def remembering(vin, gain=2.0, memory_a=0.0, memory_b=0.0):
+    """One conversion in which each residue keeps a part of the residue before the last."""
+    residues, decisions = [vin], []
+    for k in range(8):
+        value = residues[-1]
+        level = 1 if value > 0.125 else (-1 if value < -0.125 else 0)
+        decisions.append(level)
+        if k < 7:
+            memory = (memory_a if k % 2 == 0 else memory_b) if k >= 1 else 0.0
+            older = residues[k - 1] if k >= 1 else 0.0
+            residues.append(gain * value - level * VREF + memory * older)
     return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
 
 
@@ -54,6 +69,28 @@ def test_worse_bank_and_sign_in_both_orders():
     assert found.error_pct() == pytest.approx(-0.3, abs=1e-6)
     found = residue_gain(run(gain_a=2.008, gain_b=1.998))
     assert found.error_pct() == pytest.approx(+0.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("memory_a, memory_b", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_memory_term_of_each_bank(memory_a, memory_b):
+    conversions = [remembering(vin, memory_a=memory_a, memory_b=memory_b) for vin in (-0.475, 0.475, 0.21, -0.33)]
+    terms = memory_terms(conversions)
+    assert terms["a"] == pytest.approx(memory_a, abs=1e-9)
+    assert terms["b"] == pytest.approx(memory_b, abs=1e-9)
+    assert worse_memory(terms) == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_memory_term_absent_and_garbled():
+    terms = memory_terms(run())
+    assert max(abs(value) for value in terms.values()) < 1e-9
+    with pytest.raises(ResidueError):
+        memory_terms([])
+    garbled = run()
+    garbled[0].residues[3] = np.nan
+    with pytest.raises(ResidueError):
+        memory_terms(garbled)
+    with pytest.raises(ResidueError):
+        memory_terms(run(inputs=(0.3,)))
 
 
 def test_banks_take_alternate_cycles():
