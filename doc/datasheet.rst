@@ -89,60 +89,58 @@ ff_hot     ff       1.32 V  125 C        best case
 =========  =======  ======  ===========  =====================
 
 The converter rows are given below, one row a figure with the corners in columns. Typ is the tt column, and Min
-and Max are taken over the corners. The run e2168ca is ``signoff run signoff/adc.toml --release`` on commit
-e2168ca, run once on the development machine. It ended SIGNOFF FAIL, because its residue bench at ss_cold ran
-out of its 90 minutes while up to 16 ngspice runs shared 8 cores, so that bench's ss_cold cells are "--", and the
-gain error after trim at ss_cold comes from the model bench's fixture run at the same trim code in that run. The
-run 8e3bc08 is the whole run of ``.ci/run`` on a clean clone of commit 8e3bc08, whose amplifier core is the
-present one. The run d8cbf5c is ``make mismatch`` on commit d8cbf5c. The source "extracted" is a transistor
-simulation in which the amplifier core is the netlist extracted from its drawn layout, with each transistor's
-fingers merged, and the other blocks are schematics with estimated wire loads. The source "model" is the
-real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
+and Max are taken over the corners. The run 63b7143 is the whole run of ``.ci/run`` on a clean clone of commit
+63b7143, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core. The run d8cbf5c is ``make
+mismatch`` on commit d8cbf5c, whose reset window was half as long as the present one. The source "extracted" is
+a transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
+transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model"
+is the real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
 
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
-Residue gain error after trim (%)             max 0.4   0.0543  0.4032 missed  0.1043  0.0543  0.4032  extracted     e2168ca
+Residue gain error after trim (%)             max 0.4   0.0592  0.0488         0.1069  0.0488  0.1069  extracted     63b7143
 Same, worst of 6 mismatch samples (%)         max 0.4   0.0548  0.7243 missed  0.1110  0.0548  0.7243  extracted     d8cbf5c
-Residue gain error before trim, code 8 (%)    reported  0.0515  --             0.0229  0.0229  0.0515  extracted     e2168ca
-Trim code kept                                --        3       2              4       2       4       model tester  e2168ca
-Reset release ahead of step-5 closings (ns)   min 0.3   0.800   --             0.596   0.596   0.800   extracted     e2168ca
-Phase margin, active-feedback loop (deg)      min 55    70.92   67.27          68.74   67.27   70.92   extracted     e2168ca
-Phase margin, A2 loop (deg)                   min 45    92.31   91.83          89.66   89.66   92.31   extracted     e2168ca
-Phase margin, CM loops (deg)                  min 45    86.01   88.80          88.26   86.01   88.80   extracted     e2168ca
-Phase margin, core alone with its load (deg)  min 55    72.67   73.82          71.11   71.11   73.82   extracted     8e3bc08
-Eight DC inputs after power-up, code 8 (LSB)  max 1     0       --             --      0       0       extracted     e2168ca
-Eight DC inputs after trim (LSB)              max 1     0       0              0       0       0       extracted     e2168ca
-Model against transistors, DC inputs (LSB)    max 1     0       1              0       0       1       model         e2168ca
-DNL, ramp histogram (LSB)                     max 0.5   0.203   0.233          0.205   0.203   0.233   model         e2168ca
-INL, ramp histogram (LSB)                     --        0.414   0.538          0.537   0.414   0.538   model         e2168ca
-Missing codes                                 max 0     0       0              0       0       0       model         e2168ca
-SNDR, 479.5 kHz at -0.5 dBFS (dB)             min 46    48.77   48.06          48.34   48.06   48.77   model         e2168ca
-THD, same input (dB)                          --        -59.9   -55.7          -57.9   -59.9   -55.7   model         e2168ca
-Input tracking time constant, bank A (ns)     max 5     0.596   4.705          0.257   0.257   4.705   schematic     e2168ca
-SNDR with the measured tracking alone (dB)    min 46    49.35   48.84          49.37   48.84   49.37   model         e2168ca
-Supply power with comparators and logic (mW)  max 1.2   0.913   --             --      0.913   0.913   extracted     e2168ca
-Noise at 125 C, .noise estimate (uV rms)      max 500   415.8   405.2          454.6   405.2   454.6   extracted     e2168ca
-Comparator threshold error (mV)               max 62.5  3.01    3.00           2.71    2.71    3.01    schematic     e2168ca
-Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             --      21.0    21.0    schematic     e2168ca
-Comparator decision time (ns)                 max 2.5   0.90    1.48           0.61    0.61    1.48    schematic     e2168ca
+Residue gain error before trim, code 8 (%)    reported  0.0470  0.1867         0.0256  0.0256  0.1867  extracted     63b7143
+Converter against fixture, gain (%)           max 0.1   0.1160  0.1211 missed  0.1428  0.1160  0.1428  extracted     63b7143
+Trim code kept                                --        3       1              4       1       4       model tester  63b7143
+Reset release ahead of step-5 closings (ns)   min 0.3   0.800   0.986          0.596   0.596   0.986   extracted     63b7143
+Phase margin, active-feedback loop (deg)      min 55    70.92   67.27          68.74   67.27   70.92   extracted     63b7143
+Phase margin, A2 loop (deg)                   min 45    92.31   91.82          89.66   89.66   92.31   extracted     63b7143
+Phase margin, CM loops (deg)                  min 45    86.01   88.81          88.26   86.01   88.81   extracted     63b7143
+Phase margin, core alone with its load (deg)  min 55    72.75   73.83          71.19   71.19   73.83   extracted     63b7143
+Eight DC inputs after power-up, code 8 (LSB)  max 1     0       --             --      0       0       extracted     63b7143
+Eight DC inputs after trim (LSB)              max 1     0       0              0       0       0       extracted     63b7143
+Model against transistors, DC inputs (LSB)    max 1     0       0              0       0       0       model         63b7143
+DNL, ramp histogram (LSB)                     max 0.5   0.203   0.200          0.205   0.200   0.205   model         63b7143
+INL, ramp histogram (LSB)                     --        0.414   0.128          0.537   0.128   0.537   model         63b7143
+Missing codes                                 max 0     0       0              0       0       0       model         63b7143
+SNDR, 479.5 kHz at -0.5 dBFS (dB)             min 46    48.82   48.47          48.32   48.32   48.82   model         63b7143
+THD, same input (dB)                          --        -59.9   -57.1          -57.8   -59.9   -57.1   model         63b7143
+Input tracking time constant, bank A (ns)     max 5     0.596   4.705          0.257   0.257   4.705   schematic     63b7143
+SNDR with the measured tracking alone (dB)    min 46    49.35   48.84          49.37   48.84   49.37   model         63b7143
+Supply power with comparators and logic (mW)  max 1.2   0.914   --             --      0.914   0.914   extracted     63b7143
+Noise at 125 C, .noise estimate (uV rms)      max 500   415.8   405.3          454.6   405.3   454.6   extracted     63b7143
+Comparator threshold error (mV)               max 62.5  3.01    3.00           2.70    2.70    3.01    schematic     63b7143
+Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             --      21.0    21.0    schematic     63b7143
+Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     63b7143
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is missed at ss_cold. The code is trimmed at 1.2 V and 27 C and held at 1.08 V
-and -40 C, where the differential reset shorts across A1's and A2's inputs grow to 27 and 3.3 kohm and leave part
-of each residue for the next one. Under mismatch four of six ss_cold samples miss the limit, and CI does not run
-the samples because the 18 runs, each trimming again, do not fit its time. The specification judges the power-up
-and power rows at tt only. The comparator's mismatch samples run at tt only, because 21 sample runs took about 90
-CPU-minutes. The phase margins are the worst over trim codes 0, 8 and 15, over which each margin must be
-monotonic, and the core alone also reads 73.43 deg at ss, 1.32 V, -40 C. The noise row is an estimate from .noise
-with the sampled kT/C added, at 125 C at each process and supply. The model takes that estimate at the corner's
-own temperature, and an assumed comparator noise of 1 mV rms.
+The residue gain error after trim is met at every corner with a reset window twice the first cut's. The mismatch
+samples have not been run with that window, and the run d8cbf5c, with the shorter window, missed the limit on
+four of six ss_cold samples. CI does not run the samples because the 18 runs, each trimming again, do not fit
+its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
+0.1 % of the project's own row. The specification judges the power-up and power rows at tt only. The
+comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase
+margins are the worst over trim codes 0, 8 and 15, over which each margin must be monotonic, and the core alone
+also reads 73.52 deg at ss, 1.32 V, -40 C. The noise row is an estimate from .noise with the sampled kT/C added,
+at 125 C at each process and supply. The model takes that estimate at the corner's own temperature, and an
+assumed comparator noise of 1 mV rms.
 
-The stretch goal of a gain error after trim of at most 0.15 % is met at tt and ff_hot and missed at ss_cold, and
-that of an SNDR of at least 48 dB is met at every corner on the model.
+The stretch goals of a gain error after trim of at most 0.15 % and of an SNDR of at least 48 dB are met at every
+corner.
 
-The digital and layout rows have no corners. They are given below from the run e2168ca, and the core's DRC and
-LVS from the run 8e3bc08.
+The digital and layout rows have no corners. They are given below from the run 63b7143.
 
 ==================================================  =========  =======================  ====================
 Parameter                                           Limit      Figure                   Source
@@ -184,7 +182,8 @@ the same sequence in phasegen:
 2. The comparators latch.
 3. All other switches open and the amplifiers are reset.
 4. The reset is released, at least 0.3 ns ahead of every closing.
-5. The new configuration closes, about 6 ns after the edge at tt and at most 13 ns at ss, 1.08 V, 125 C.
+5. The new configuration closes, 10.7 ns after the edge at tt, 14.9 ns at ss_cold and 9.8 ns at ff_hot (run
+   63b7143).
 
 The logic changes its levels at the falling edge, and phasegen latches them only between the opening and the
 closing of the next rising edge. RST_N is not synchronised. After its release the first conversion tracks VIN for
@@ -246,7 +245,7 @@ gains, offsets_v              G and offset of every code, keyed by the code as t
 8. Typical characteristics
 ==========================
 
-``make plots`` draws the curves below from the last whole run, here the run e2168ca.
+``make plots`` draws the curves below from the last whole run, here the run 63b7143.
 
 Each bank's residue transfer at tt and its deviation from a straight line are shown below (the model bench's
 fixture at the trimmed code, extracted core).

@@ -377,6 +377,16 @@ Side-by-side runs stalling on a full pipe
    of the runner's 50-minute limit per run under load, so that limit was removed and sign-off's minutes for
    each bench bound the runs.
 
+Tester runs stopping at node vcm with the longer reset window
+   With the reset window twice as long (section 1.5), the residue bench's tester runs at 1.2 V and 27 C
+   (single runs of ``signoff sim ... residue`` at tt, ss_cold and ff_hot) all stopped on a timestep too small
+   at node vcm, 0.31 to 0.39 ns after the start of a rising clock edge (3.80, 4.70 and 4.90 us), with the
+   2 ns step ceiling and reltol 1e-4, while the corner runs went through. A copy of the ss tester deck with a
+   0.5 ns ceiling ran through in 16.6 CPU-minutes and read +0.068/+0.052 % (banks A/B) at code 8, -0.073/-0.083
+   % at code 0 and +0.181/+0.194 % at code 15. The fixture now runs with a 0.5 ns
+   ceiling and repeats a stopped run at reltol 5e-5, and a converter run that stops is repeated at reltol
+   1e-4 with the same ceiling. What makes vcm stiff at that instant was not traced.
+
 1.5 Whole converter
 -------------------
 Residue coverage at ss_cold
@@ -419,8 +429,9 @@ Eight DC inputs after power-up: every code 2 LSB high
    the new edge sequence, reads 15, 48, 81, 114, 147, 180, 213 and 245 for the centres of codes 13 to 243. The
    error is the same at every input, so it is an offset of about 8 mV at the input, and the converter's gain
    is right. The reset code has no offset removal, so function_typical reads 2 LSB. The offset came with the
-   extracted core and the new comparator, which went in together, and its source is not found yet. A run of
-   the schematic core (``signoff sim ... --schematic``) would separate the two.
+   extracted core and the new comparator, which went in together. Later builds read 0 LSB on the same bench
+   (the release run on commit e2168ca and the CI run on commit 63b7143), after the layout, the edge order
+   and the comparator had changed again. No run separated the causes, so the cause of the offset was not found.
 
 Residue gain of the converter against the fixture
    The power_up runs of the CI run (reset code 8, tt) give the converter's own residue gains when fitted from
@@ -428,7 +439,7 @@ Residue gain of the converter against the fixture
    -3.3 mV. The fixture read +0.054 and -0.007 % at code 8, so the two agree within 0.02 %. The thresholds that
    the converter brackets are +123.7 to +125.8 mV and -126.9 to -119.1 mV.
 
-Residue gain error above 0.4 % at ss_cold, three attempts
+Residue gain error above 0.4 % at ss_cold, met at the fifth attempt
    The CI run on commit ebd92de read 0.4012 % at ss_cold (trim code 5, bank B), and the same bench reproduced
    it. The trim centres both banks at ss, 1.2 V, 27 C (codes 0, 8 and 15 read -0.10/-0.14, +0.06/+0.03 and
    +0.20/+0.23 % for banks A/B), and from there to 1.08 V and -40 C both banks drift up by 0.33 to 0.45 %. The
@@ -518,6 +529,18 @@ Residue gain error above 0.4 % at ss_cold, three attempts
    ss_cold (trim code 3), 0.0677 % at tt (code 4) and 0.0565 % at ff_hot (code 6). The span at the ss_cold
    corner itself is +0.359 % (code 0) to +0.602 % (code 15), so no code reaches below +0.36 % there, and a
    trim aimed below a gain of 2 at 1.2 V and 27 C could not centre the drift either without a wider span.
+
+   Fifth attempt, kept: the reset window of phasegen (step 3 to step 5, the starved stage XD5) is twice as
+   long, its MIM load grown from 6.5 to 9.2 um square, so the differential shorts get twice the time to drain
+   the last residue at ss, 1.08 V, -40 C, while the amplify phase still has most of the cycle. In the
+   clean-clone CI run on commit 63b7143 (extracted core, other blocks schematic) the residue bench reads
+   0.0488 % at ss_cold (trim code 1, untrimmed 0.1867 % at code 8), 0.0592 % at tt (code 3) and 0.1069 % at
+   ff_hot (code 4), with the reset release 0.596 ns ahead of the closings at ff_hot. The fit's coefficient on
+   the residue before the last reads -3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. The window
+   is fixed, so it does not follow the gates' conductance, and a boosted reset gate was not built. A
+   booster from one capacitor precharged to VDD must put its bottom plate on VCM to hold every gate oxide
+   within VDD, and the switch from the capacitor to the gates needs a gate of its own that follows the
+   bottom plate. No such booster was simulated. The mismatch samples were not run with this window.
 
 Converter and fixture banks trading places at ss_cold
    In the CI run on commit 6ef2ab6 the convert bench's fit of the converter's own residues agrees with the

@@ -183,3 +183,57 @@ accepted. The table gives the failing case, its severity, the fix and the test o
        benches and core_loop repeat a run that stops once at reltol 5e-5.
      - The CPU table in the README, from the last whole run, and ``tests/unit/test_spice.py`` for the stall.
        Listed as pending (``ci_time``).
+
+3. Review of the converter on the drawn core
+============================================
+
+The converter on the extracted core was reviewed with a clean-clone CI run and trial copies that changed one
+thing each. Findings G1 to G5 were accepted. The table gives the failing case, its severity, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss, 1.08 V, -40 C the mid-rail reset gates reach 27 and 3.3 kohm, and the reset window, which ended
+       about 8.5 ns after the edge, left a memory of the last residue. The residue gain drifted by +0.44 % from
+       the trim condition, and gain_error read 0.4302 % after trim.
+     - blocking
+     - The reset window of phasegen (step 3 to step 5) is twice as long. Its length does not yet follow the
+       gates' conductance, and no gate booster was built. The fixture runs with a 0.5 ns step ceiling, because
+       the longer window made every tester run stop on a timestep too small at node vcm with 2 ns.
+     - ``residue`` bench: ``gain_error_pct`` and ``memory_mv_per_v`` at every corner. The CI run on commit
+       63b7143 reads 0.0488 % at ss_cold, 0.0592 % at tt and 0.1069 % at ff_hot, and noise 454.6 uV at ff_hot.
+       The mismatch samples were not run with this window.
+   * - G2
+     - The 18 residue mismatch samples never run in CI, so gain_error_mismatch can never be met, and CI takes
+       longer than its aim.
+     - blocking
+     - Not done. A sample still stops with its reason in CI and runs under ``make mismatch``.
+     - Listed as pending (``gain_error_mismatch``, ``ci_time``), with the CPU table in the README.
+   * - G3
+     - The convert bench read the converter's bank A 0.11 to 0.24 % above the fixture, so the fixture understates
+       the converter.
+     - major
+     - The difference is a row of the project's own configuration, at most 0.1 % at every corner.
+     - ``convert`` bench: ``gain_difference_pct``, 0.1160, 0.1211 and 0.1428 % at tt, ss_cold and ff_hot in
+       the CI run on commit 63b7143. Listed as pending (``fixture_agreement``).
+   * - G4
+     - Fifteen binary steps of at most 0.08 % cannot span +/-0.6 %.
+     - minor
+     - trim_span_mismatch now asks that every mismatch sample picks a code from 1 to 14 and that the largest step
+       at 1.2 V and 27 C is at most 0.08 %. The residue bench does not print the largest step yet.
+     - Listed as pending (``trim_span_mismatch``).
+   * - G5
+     - The mdac_residue deck stopped on a timestep too small at node vcm at ss, 1.32 V, -40 C, and a design note
+       left the cause of a 2 LSB offset after power-up open.
+     - minor
+     - The crossings were not run again with the longer reset window. The design note says plainly that the
+       cause of the offset was not found.
+     - Listed as pending (``crossings``).

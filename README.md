@@ -35,59 +35,62 @@ The signal path and the control are shown below.
 ## 2. Results
 
 The table gives each row of the specification with its figures from the clean-clone run of `.ci/run` on commit
-3e51ae9 (the code of this build), whose figures equal those of `signoff run signoff/adc.toml --release` on commit
-e2168ca, run once before it. The release run ended SIGNOFF FAIL, because its residue bench at ss_cold ran out of
-its 90 minutes while up to 16 ngspice runs shared 8 cores (section 7); the CI run read that bench in full. The
-core's rows come from the CI run on commit 8e3bc08, whose core is unchanged. The transistor figures come from
-simulations in which the amplifier core is the netlist extracted from its drawn layout (with each transistor's
-fingers merged) and the other blocks are schematics with estimated wire loads. The model figures come from the
-real-number model with that corner's block parameters.
+63b7143, which took 85.6 minutes on 8 cores and ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the
+core. The transistor figures come from simulations in which the amplifier core is the netlist extracted from its
+drawn layout (with each transistor's fingers merged) and the other blocks are schematics with estimated wire
+loads. The model figures come from the real-number model with that corner's block parameters.
+`signoff run signoff/adc.toml --release` was run once, on commit e2168ca before the longer reset window, and
+ended SIGNOFF FAIL: its residue bench at ss_cold ran out of its 90 minutes while up to 16 ngspice runs shared 8
+cores, and the model bench's fixture read 0.4032 % there. It was not run again on this build, whose rows in
+`signoff/pending` would still stop it.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Residue gain error after trim | at most 0.4 % | 0.4032 %, missed (bank A, trim code 2); tt 0.0543 % at code 3, ff_hot 0.1043 % at code 4 | ss_cold | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI; `make mismatch` on d8cbf5c: 0.7243 % at ss_cold sample 5, four of six ss_cold samples missed (tt 0.0548, ff_hot 0.1110 worst) | ss_cold | residue | extracted core, pending |
-| Residue gain error before trim (reported) | none | 0.0515 % at tt, 0.0229 % at ff_hot (code 8); codes 0 and 15 read -0.112 and +0.208 % at tt | | residue | extracted core |
-| Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800) | | residue | extracted core |
+| Residue gain error after trim | at most 0.4 % | 0.1069 % (bank B, trim code 4); tt 0.0592 % at code 3, ss_cold 0.0488 % at code 1 | ff_hot | residue | extracted core |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on d8cbf5c, before the longer reset window: 0.7243 % at ss_cold sample 5 | ss_cold | residue | extracted core, pending |
+| Residue gain error before trim (reported) | none | 0.1867 % at ss_cold, 0.0470 % at tt, 0.0256 % at ff_hot (code 8); codes 0 and 15 read -0.117 and +0.203 % at tt | | residue | extracted core |
+| Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1428 %, missed (bank A); tt 0.1160, ss_cold 0.1211 | ff_hot | convert | extracted core, pending |
+| Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
 | Phase margin, active-feedback loop | at least 55 deg | 67.27 deg at ss_cold, code 15 (tt 70.92, ff_hot 68.74; margins fall monotonically from code 0 to 15) | | loop | extracted core |
-| Phase margin, A2 loop | at least 45 deg | 89.66 deg at ff_hot (tt 92.31, ss_cold 91.83) | | loop | extracted core |
-| Phase margin, CM loops | at least 45 deg | 86.01 deg at tt (ss_cold 88.80, ff_hot 88.26) | | loop | extracted core |
-| Phase margin, core alone with its load (core.toml) | at least 55 deg | 71.11 deg at ff_hot (tt 72.67, ss_cold 73.82), 73.43 deg at ss, 1.32 V, -40 C (own row), CI run on 8e3bc08 | | core_loop | extracted core |
+| Phase margin, A2 loop | at least 45 deg | 89.66 deg at ff_hot (tt 92.31, ss_cold 91.82) | | loop | extracted core |
+| Phase margin, CM loops | at least 45 deg | 86.01 deg at tt (ss_cold 88.81, ff_hot 88.26) | | loop | extracted core |
+| Phase margin, core alone with its load (core.toml) | at least 55 deg | 71.19 deg at ff_hot (tt 72.75, ss_cold 73.83), 73.52 deg at ss, 1.32 V, -40 C (own row) | | core_loop | extracted core |
 | Eight DC inputs after power-up, reset code | at most 1 LSB | 0 LSB (codes 13, 46, 79, 112, 145, 178, 211, 243) | tt | power_up | extracted core |
-| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 3, 2 and 4 at tt, ss_cold and ff_hot) | | convert | extracted core |
-| Model against transistors on the eight DC inputs | at most 1 LSB | 1 LSB at ss_cold (0 at tt and ff_hot) | ss_cold | convert | model and extracted core |
-| DNL, ramp histogram | at most 0.5 LSB | 0.233 LSB (tt 0.203, ff_hot 0.205), INL 0.538 LSB | ss_cold | model | model |
+| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 3, 1 and 4 at tt, ss_cold and ff_hot) | | convert | extracted core |
+| Model against transistors on the eight DC inputs | at most 1 LSB | 0 LSB at every corner | | convert | model and extracted core |
+| DNL, ramp histogram | at most 0.5 LSB | 0.2045 LSB (tt 0.2034, ss_cold 0.2003), INL 0.537 LSB | ff_hot | model | model |
 | Missing codes | 0 | 0 at every corner | | model | model |
-| SNDR at 479.5 kHz, -0.5 dBFS | at least 46 dB (48 stretch) | 48.06 dB (tt 48.77, ff_hot 48.34), THD -55.7 dB, ENOB 7.69 | ss_cold | model | model |
+| SNDR at 479.5 kHz, -0.5 dBFS | at least 46 dB (48 stretch) | 48.32 dB (tt 48.82, ss_cold 48.47), THD -57.8 dB, ENOB 7.73 | ff_hot | model | model |
 | Input tracking time constant over the full swing (own row) | at most 5 ns | 4.705 ns at VIN = 0 (tt 0.596, ff_hot 0.257) | ss_cold | tracking | schematic |
 | SNDR with the measured tracking alone (own row) | at least 46 dB | 48.84 dB (tt 49.35, ff_hot 49.37) | ss_cold | tracking | model |
-| Supply power, comparators and logic included | at most 1.2 mW | 0.913 mW (analog 0.892, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
-| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 454.6 uV (tt 415.8, ss_cold 405.2) | ff_hot | noise | extracted core |
-| Comparator threshold error from +/-125 mV (own row) | at most 62.5 mV | 3.01 mV at tt (ss_cold 3.00, ff_hot 2.71), tt samples 6.0 to 21.0 mV | | comparator | schematic |
-| Comparator decision time (own row) | at most 2.5 ns | 1.48 ns at ss_cold (tt 0.90, ff_hot 0.61) | | comparator | schematic |
+| Supply power, comparators and logic included | at most 1.2 mW | 0.914 mW (analog 0.894, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
+| Input-referred noise at 125 C (.noise estimate) | at most 500 uV | 454.6 uV (tt 415.8, ss_cold 405.3) | ff_hot | noise | extracted core |
+| Comparator threshold error from +/-125 mV (own row) | at most 62.5 mV | 3.01 mV at tt (ss_cold 3.00, ff_hot 2.70), tt samples 6.0 to 21.0 mV | | comparator | schematic |
+| Comparator decision time (own row) | at most 2.5 ns | 1.485 ns at ss_cold (tt 0.896, ff_hot 0.609) | | comparator | schematic |
 | Logic bench failures (sequences and the model), unknown outputs after reset | 0, 0 | 0, 0 | | logic, reset | RTL in Icarus |
 | Flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 45.95 ns, 0.126 ns | slow and fast | flow | routed netlist |
-| Core DRC errors, LVS (core.toml) | 0, match | 0, match, CI run on 8e3bc08 | | drc, lvs | drawn core |
+| Core DRC errors, LVS (core.toml) | 0, match | 0, match | | drc, lvs | drawn core |
 
-All four planted faults were caught: fault_circuit_model and logic_low_polarity in the release run above (the
-first reads a tracking SNDR of 45.05 dB at ss_cold in a separate run of the tracking bench on the patched
-circuit), fault_layout and fault_circuit_loop in the core's sign-off of the CI run on 8e3bc08.
+All four planted faults were caught in that run: fault_circuit_model reads a tracking SNDR of 45.04 dB at ss_cold,
+logic_low_polarity 42235 logic bench failures, and fault_layout and fault_circuit_loop fail the core's LVS and
+core_loop (34.93 deg at ss_cold).
 
-The gain error after trim is worst at ss_cold, where the code held from 1.2 V and 27 C meets 1.08 V and -40 C.
+The gain error after trim was worst at ss_cold, where the code held from 1.2 V and 27 C meets 1.08 V and -40 C.
 There the differential reset shorts across A1's and A2's inputs, transmission gates at mid-rail, grow to 27 and
-3.3 kohm and leave part of each residue on A2's input for the next one, which reads as +0.3 % of residue gain
-and as nonlinearity, and under mismatch the trimmed error spreads from 0.18 to 0.72 %. Wider shorts brought
-ss_cold to 0.18 % but raised the noise at ff_hot above its limit, so they were not kept (design notes,
-sections 1.5 and 3). The model keeps that error as it is: at ss_cold its residue gains are 2.0192 and 2.0140
-(banks A and B, cubic fit), and it still reads DNL 0.233 LSB and SNDR 48.06 dB.
+3.3 kohm, and a reset window that ended about 8.5 ns after the edge left part of each residue for the next one.
+That read as +0.44 % of residue gain, and 0.4302 % after trim. The reset window is now twice as long, so the
+drift from the trim condition to ss_cold is about +0.12 % at code 8, and ss_cold reads 0.0488 % after trim (design
+notes, section 1.5). The residue bench prints the fit's coefficient on the residue before the last (memory):
+-3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. The mismatch samples have not been run with the
+longer window, and CI does not run them (section 7).
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
 varies by 1.8 % over VO = +/-0.5 V at tt, 1.5 % at ff_hot and 1.9 % at ss_cold, with VO - VX up to 48 mV. The
-convert bench's fit of the converter's own residues reads higher than the fixture by 0.11 and 0.03 % (banks A and
-B) at tt, 0.24 and 0.15 % at ss_cold and 0.14 and 0.06 % at ff_hot, and at ss_cold the converter's own residue gain
-reads +0.64 and +0.52 % against the fixture's +0.40 and +0.38 %, so the fixture understates the ss_cold miss. The
-datasheet shows the curves of this build (`make plots`).
+convert bench's fit of the converter's own residues reads higher than the fixture in bank A by 0.116 % at tt,
+0.121 % at ss_cold and 0.143 % at ff_hot (bank B 0.031, 0.027 and 0.060 %), so the fixture still understates the
+converter by more than the 0.1 % of its own row. Every input still converts exactly. The datasheet shows the
+curves of this run (`make plots`).
 
 ## 3. Pins
 
@@ -117,7 +120,8 @@ logic captures the decisions at the falling edges and forms
 
 Every rising edge runs the same sequence in phasegen: the tracking bank's top plates open first (the sampling
 instant), the comparators latch, all other switches open and the amplifiers are reset, and the new configuration
-closes once the reset has been released, about 6 ns after the edge at tt and at most 13 ns at ss, 1.08 V, 125 C.
+closes once the reset has been released, 10.7 ns after the edge at tt, 14.9 ns at ss_cold and 9.8 ns at ff_hot in
+the residue bench of the CI run on commit 63b7143 (the crossing ss, 1.08 V, 125 C was not run with this window).
 Every closing waits for rst_b to have risen at the reset gates, through one short delay stage, so no charge lands
 on VO while the reset still conducts. The logic changes its levels at the falling edge, and phasegen latches them
 only between the opening and the closing of the next edge.
@@ -185,32 +189,33 @@ Every bench that feeds a row runs the analog macro itself as its fixture: the bi
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
 come from bench sources, and in power_up and convert the logic runs in d_cosim. IREF reaches the macro over 1 pF
 of pin and line capacitance in every bench. The table below gives the CPU time of each run as the benches
-printed it (cpu_s) in the release run on commit e2168ca, which took 91 minutes on 8 cores with no core.toml
-beside it.
+printed it (cpu_s) in the clean-clone CI run on commit 63b7143, which took 85.6 minutes on 8 cores with
+core.toml beside it.
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 36 min at tt, 57 min at ff_hot, ss_cold out of its 90 minutes | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
-| convert | 3 | 71 to 79 min | the same trim, the comparator thresholds, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them, then the model on the same inputs |
-| model | 3 | 44 to 50 min | the same trim, the held code, the comparator, tracking and noise fixtures, then the model's ramp and sine |
-| loop | 3 | 14 to 15 min | steady states at codes 0, 8 and 15, .ac, and a slow sweep |
-| power_up | 1 | 38 min | eight DC inputs on two converters from a 1 us supply ramp |
-| noise | 3 (at 125 C) | 5 to 6 min | a steady state and .noise |
-| comparator | 3 corners and 6 tt samples | 3.5 to 6 min | input staircases through the mux on both comparators |
-| tracking | 3, and 3 more under fault_circuit_model | 3.5 min | nine VIN steps on bank A's input tracking, then the model's sine |
-| core_loop (core.toml) | 4 | under 1 min | the macro to a steady amplify phase, then .ac of the core |
+| residue | 3 corners (mismatch samples stop, see pending) | 32 min at tt, 53 min at ff_hot, 57 min at ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | 57 to 61 min | the same trim, the comparator thresholds, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them, then the model on the same inputs |
+| model | 3 | 35 to 40 min | the same trim, the held code, the comparator, tracking and noise fixtures, then the model's ramp and sine |
+| loop | 3 | 15 to 16 min | steady states at codes 0, 8 and 15, .ac, and a slow sweep |
+| power_up | 1 | 30 min | eight DC inputs on two converters from a 1 us supply ramp |
+| noise | 3 (at 125 C) | 4 to 5 min | a steady state and .noise |
+| comparator | 3 corners and 6 tt samples | 3.4 to 5 min | input staircases through the mux on both comparators |
+| tracking | 3, and 3 more under fault_circuit_model | 2.4 to 3.2 min | nine VIN steps on bank A's input tracking, then the model's sine |
+| core_loop (core.toml) | 4, and 3 more under fault_circuit_loop | under 1 min | the macro to a steady amplify phase, then .ac of the core |
 | flow | 1 | 3 min (wall) | synthesis, place and route of the logic |
 
-In that run sign-off started up to 16 ngspice runs at once on 8 cores, and each took about 2.5 times the CPU
-time that the same run takes alone (about 200 CPU-s per simulated microsecond of the macro fixture against 80),
-so the residue bench at ss_cold, whose corner run was repeated at the tighter reltol, ran out of its minutes.
-Every ngspice run of the benches now waits for one of the machine's slots, one a core, held by a lock file for
-as long as the run lives (`cyclic_adc.spice`), and the benches that may wait for slots have more minutes. At
-5e-4 and 1e-3 the macro fixture stops now and then on a timestep too small, so every run that stops is repeated
-once at a tighter setting (reltol 5e-5 for the fixtures and core_loop, 1e-4 for the converter runs, a 0.5 ns step
-ceiling for the comparator), and the converter benches print how many runs were repeated. The 18 residue mismatch
-samples, at 12 to 20 CPU-minutes each alone, run only under `make mismatch`. CI time and the samples are in
-`signoff/pending`. A run has no wall-clock limit of its own; sign-off's minutes for each bench bound it.
+The converter's sign-off took 575 CPU-minutes in all (`make cpu-times`), and the whole CI run 593. That is twice
+CI's aim on 8 cores, and a machine with 2 cores, on which CI's 120 minutes hold about 200 CPU-minutes, could not
+run it. The macro fixture costs about 150 to 200 CPU-s per simulated microsecond when eight runs share the
+machine. Every ngspice run of the benches waits for one of the machine's slots, one a core, held by a lock file
+for as long as the run lives (`cyclic_adc.spice`). The fixture runs with a 0.5 ns step ceiling, because with the
+longer reset window a 2 ns ceiling stopped every tester run on a timestep too small at node vcm. Every run that
+stops is repeated once at a tighter setting (reltol 5e-5 for the fixtures and core_loop, reltol 1e-4 with a
+0.5 ns ceiling for the converter runs, a 0.5 ns ceiling for the comparator), and the converter benches print how
+many runs were repeated (none in that run). The 18 residue mismatch samples, at 20 to 35 CPU-minutes each on
+this machine, run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
+wall-clock limit of its own; sign-off's minutes for each bench bound it.
 
 The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
 hand, and the second is the transient that the residue, convert and loop benches run. On its own, mdac_residue
