@@ -647,6 +647,13 @@ crossings with the circuit of this build, and every run kept the order of the ed
      - 18.9
      - kept
 
+With the reset window twice as long (section 1.5), the phasegen and mdac_residue decks were run again at ss,
+1.08 V, 125 C only (``signoff sim signoff/adc.toml mdac_residue phasegen --corner ss_cold --at temp=125`` on the
+circuit of commit 63b7143, extracted core). The order was kept, the reset lead reads 1.56 ns, the top plate
+opens at 0.45 ns and the last closing comes at 15.37 ns, so the amplify phase keeps about 85 ns. The banks read
++0.0053 and +0.0037 % untrimmed at code 8 with a fit residual of 182 uV, so the conversion still works there.
+The other five crossings were not run with this window.
+
 The comparator bench was run at the six crossings with ``make crossings`` (``tools/crossings.py comparator``),
 schematic blocks. At ff_wcs it stopped on a timestep too small at node iref (section 1.4). The bench then gained
 1 pF on IREF, and that crossing was run again with it; the other five ran before the change. Every crossing
