@@ -91,7 +91,8 @@ ff_hot     ff       1.32 V  125 C        best case
 The converter rows are given below, one row a figure with the corners in columns. Typ is the tt column, and Min
 and Max are taken over the corners. The run 63b7143 is the whole run of ``.ci/run`` on a clean clone of commit
 63b7143, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core. The run d8cbf5c is ``make
-mismatch`` on commit d8cbf5c, whose reset window was half as long as the present one. The source "extracted" is
+mismatch`` on commit d8cbf5c, whose reset window was half as long as the present one, and the run mm63b71 is
+``make mismatch`` on commit 63b7143. The source "extracted" is
 a transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
 transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model"
 is the real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
@@ -100,7 +101,7 @@ is the real-number model with block parameters from such simulations at the corn
 Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 Residue gain error after trim (%)             max 0.4   0.0592  0.0488         0.1069  0.0488  0.1069  extracted     63b7143
-Same, worst of 6 mismatch samples (%)         max 0.4   0.0548  0.7243 missed  0.1110  0.0548  0.7243  extracted     d8cbf5c
+Same, worst of 6 mismatch samples (%)         max 0.4   0.1599  0.1373         0.2892  0.1373  0.2892  extracted     mm63b71
 Residue gain error before trim, code 8 (%)    reported  0.0470  0.1867         0.0256  0.0256  0.1867  extracted     63b7143
 Converter against fixture, gain (%)           max 0.1   0.1160  0.1211 missed  0.1428  0.1160  0.1428  extracted     63b7143
 Trim code kept                                --        3       1              4       1       4       model tester  63b7143
@@ -126,10 +127,9 @@ Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             -
 Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     63b7143
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is met at every corner with a reset window twice the first cut's. The mismatch
-samples have not been run with that window, and the run d8cbf5c, with the shorter window, missed the limit on
-four of six ss_cold samples. CI does not run the samples because the 18 runs, each trimming again, do not fit
-its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
+The residue gain error after trim is met at every corner with a reset window twice the first cut's, and on
+all 18 mismatch samples, where the run d8cbf5c, with the shorter window, missed the limit on four of six ss_cold
+samples. CI does not run the samples because the 18 runs, each trimming again, do not fit its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
 0.1 % of the project's own row. The specification judges the power-up and power rows at tt only. The
 comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase
 margins are the worst over trim codes 0, 8 and 15, over which each margin must be monotonic, and the core alone

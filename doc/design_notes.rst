@@ -804,3 +804,52 @@ by 0.54 %. No sample's code lies at an end of the range, so the span does not li
 comes with the drift of the nominal miss, the residue memory of the differential reset shorts (section 1.5),
 whose on-resistance at mid-rail depends on the threshold of each gate. That link is likely but was not shown
 sample by sample. The row gain_error_mismatch stays open until the drift is removed.
+
+``make mismatch`` ran again on commit 63b7143, with the reset window twice as long (section 1.5), in 75 minutes
+on 8 cores and 541 CPU-minutes for the three nominal runs and 18 samples (18 to 27 CPU-minutes a sample). The
+table below has the same columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt code, error %, span %
+     - ss_cold code, error %, span %
+     - ff_hot code, error %, span %
+   * - nominal
+     - 3, 0.0592
+     - 1, 0.0488
+     - 4, 0.1069
+   * - 1
+     - 0, 0.1363, -0.136 to +0.273
+     - 0, 0.0668, -0.085 to +0.265
+     - 1, 0.1813, -0.163 to +0.280
+   * - 2
+     - 3, 0.1599, -0.236 to +0.185
+     - 3, 0.0459, -0.185 to +0.178
+     - 5, 0.1861, -0.302 to +0.191
+   * - 3
+     - 1, 0.1121, -0.138 to +0.239
+     - 0, 0.0282, -0.092 to +0.231
+     - 0, 0.2437, -0.187 to +0.244
+   * - 4
+     - 0, 0.1465, -0.146 to +0.260
+     - 0, 0.0368, -0.094 to +0.253
+     - 1, 0.2415, -0.210 to +0.266
+   * - 5
+     - 3, 0.1017, -0.174 to +0.211
+     - 1, 0.1373, -0.132 to +0.204
+     - 0, 0.2892, -0.224 to +0.216
+   * - 6
+     - 2, 0.0496, -0.098 to +0.297
+     - 0, 0.0950, -0.054 to +0.290
+     - 1, 0.1673, -0.157 to +0.298
+
+Every sample now meets 0.4 %: ss_cold 0.0282 to 0.1373 %, tt 0.0496 to 0.1599 % and ff_hot 0.1673 to 0.2892 %.
+The ss_cold spread has closed with the reset memory. But the trim now puts eight of the 18 samples on code 0,
+an end of the range, and their errors after trim are higher at tt and ff_hot than on commit d8cbf5c. The main
+cause is the trim fit. The trim reads each code's gain from DOUT at tester levels 1/8 LSB apart, and
+for tt sample 1 it reads -0.019 % at code 0 where the residue fit reads -0.136 %. Its fitted gains also step
+unevenly between codes (section 1.6), so it takes code 0 although a higher code would land nearer a gain of 2.
+A finer or longer set of tester levels, or a fit over more of the transfer, is the next step. Until the trim
+keeps every sample on codes 1 to 14, trim_span_mismatch stays open.

@@ -47,7 +47,7 @@ cores, and the model bench's fixture read 0.4032 % there. It was not run again o
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Residue gain error after trim | at most 0.4 % | 0.1069 % (bank B, trim code 4); tt 0.0592 % at code 3, ss_cold 0.0488 % at code 1 | ff_hot | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on d8cbf5c, before the longer reset window: 0.7243 % at ss_cold sample 5 | ss_cold | residue | extracted core, pending |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on 63b7143: 0.2892 % at ff_hot sample 5 (tt 0.1599, ss_cold 0.1373 worst), every sample met | ff_hot | residue | extracted core, pending |
 | Residue gain error before trim (reported) | none | 0.1867 % at ss_cold, 0.0470 % at tt, 0.0256 % at ff_hot (code 8); codes 0 and 15 read -0.117 and +0.203 % at tt | | residue | extracted core |
 | Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1428 %, missed (bank A); tt 0.1160, ss_cold 0.1211 | ff_hot | convert | extracted core, pending |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
@@ -81,8 +81,10 @@ There the differential reset shorts across A1's and A2's inputs, transmission ga
 That read as +0.44 % of residue gain, and 0.4302 % after trim. The reset window is now twice as long, so the
 drift from the trim condition to ss_cold is about +0.12 % at code 8, and ss_cold reads 0.0488 % after trim (design
 notes, section 1.5). The residue bench prints the fit's coefficient on the residue before the last (memory):
--3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. The mismatch samples have not been run with the
-longer window, and CI does not run them (section 7).
+-3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. `make mismatch` on the same commit, outside CI
+(section 7), meets 0.4 % on all 18 samples, with ss_cold now 0.028 to 0.137 % where four of six missed before,
+but the trim puts eight samples on code 0, because its fit from DOUT misreads the gain by up to about 0.1 %
+(design notes, section 3).
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
@@ -179,7 +181,7 @@ Two commands do all set-up and work:
 runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, `make layout` draws the amplifier
 core into build/layout/amp_core.gds (`make layout-image` renders doc/img/amp_core_layout.png), `make crossings`
 runs the shortest block benches at the corner crossings, `make mismatch` runs the residue bench on its six
-mismatch samples a corner outside CI (about 20 to 35 CPU-minutes a sample), `make cpu-times` prints the CPU
+mismatch samples a corner outside CI (18 to 27 CPU-minutes a sample, 75 minutes on 8 cores in all), `make cpu-times` prints the CPU
 time of each bench from the last whole run, and `make plots` draws the datasheet's curves from it into doc/img.
 `make main` prints a line as each converter run starts and ends.
 
@@ -213,7 +215,7 @@ for as long as the run lives (`cyclic_adc.spice`). The fixture runs with a 0.5 n
 longer reset window a 2 ns ceiling stopped every tester run on a timestep too small at node vcm. Every run that
 stops is repeated once at a tighter setting (reltol 5e-5 for the fixtures and core_loop, reltol 1e-4 with a
 0.5 ns ceiling for the converter runs, a 0.5 ns ceiling for the comparator), and the converter benches print how
-many runs were repeated (none in that run). The 18 residue mismatch samples, at 20 to 35 CPU-minutes each on
+many runs were repeated (none in that run). The 18 residue mismatch samples, at 18 to 27 CPU-minutes each on
 this machine, run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
 wall-clock limit of its own; sign-off's minutes for each bench bound it.
 
