@@ -40,13 +40,12 @@ def main():
 
     # the corner with the code held
     at_corner = dict(done[-1].gains)
-    memory = dict(done[-1].memory)
     if result.code not in at_corner:
         held = run_fixtures([("held", header, (result.code,), supply)], folder, netlist)
         done += held
         at_corner[result.code] = held[0].gains[result.code]
-        memory[result.code] = held[0].memory[result.code]
     corner = at_corner[result.code]
+    memory = done[-1].memory[result.code]
 
     print(f"trim_code = {result.code}")
     print(f"trim_gain = {result.gain:.6f}")
@@ -60,9 +59,9 @@ def main():
     print(f"offset_b_mv = {corner.offset_b_v * 1e3:.4f}")
     print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
     print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
-    print(f"memory_a_mv_per_v = {memory[result.code]['a'] * 1e3:.3f}")
-    print(f"memory_b_mv_per_v = {memory[result.code]['b'] * 1e3:.3f}")
-    print(f"memory_mv_per_v = {worse_memory(memory[result.code]) * 1e3:.3f}")
+    print(f"memory_a_mv_per_v = {memory['a'] * 1e3:.3f}")
+    print(f"memory_b_mv_per_v = {memory['b'] * 1e3:.3f}")
+    print(f"memory_mv_per_v = {worse_memory(memory) * 1e3:.3f}")
     print(f"reset_lead_ns = {min(run.reset_lead_s for run in done) * 1e9:.3f}")
     print(f"cap_draw_spread_af = {draw_spread([run.caps_af for run in done]):.6f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

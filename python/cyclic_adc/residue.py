@@ -118,14 +118,18 @@ def conversions_from_figures(figures, count, supply):
 # Fit
 # ------------------------------------------------------------------------------
 
-def bank_pairs(conversions, bank, first=False):
-    """(V(k), V(k+1) + D(k+1) VREF) and D(k+1) of one bank ('a' or 'b'); first keeps only k = 0."""
+def bank_steps(bank, first=False):
+    """Residue indices k whose next residue one bank ('a' or 'b') forms; first keeps only k = 0."""
     if bank not in ("a", "b"):
         raise ResidueError(f"no bank {bank!r}")
     if first:
-        steps = [0] if bank == "a" else []
-    else:
-        steps = [k for k in range(1, CYCLES - 1) if (k % 2 == 0) == (bank == "a")]
+        return [0] if bank == "a" else []
+    return [k for k in range(1, CYCLES - 1) if (k % 2 == 0) == (bank == "a")]
+
+
+def bank_pairs(conversions, bank, first=False):
+    """(V(k), V(k+1) + D(k+1) VREF) and D(k+1) of one bank ('a' or 'b'); first keeps only k = 0."""
+    steps = bank_steps(bank, first)
     x, y, decided = [], [], []
     for conversion in conversions:
         for k in steps:
@@ -226,13 +230,9 @@ def memory_terms(conversions):
         raise ResidueError("no conversions to fit")
     terms = {}
     for bank in ("a", "b"):
-        steps = [k for k in range(1, CYCLES - 1) if (k % 2 == 0) == (bank == "a")]
-        rows, y = [], []
-        for conversion in conversions:
-            for k in steps:
-                rows.append((conversion.residues[k], conversion.residues[k - 1], 1.0))
-                y.append(conversion.residues[k + 1] + conversion.decisions[k] * conversion.vref[k + 1])
-        matrix, y = np.asarray(rows, dtype=float), np.asarray(y, dtype=float)
+        x, y, _ = bank_pairs(conversions, bank)
+        older = [conversion.residues[k - 1] for conversion in conversions for k in bank_steps(bank)]
+        matrix = np.column_stack([x, np.asarray(older, dtype=float), np.ones_like(x)])
         if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(y))):
             raise ResidueError("residues hold values that are not numbers")
         if len(y) < 5 or np.linalg.matrix_rank(matrix) < 3:
