@@ -379,7 +379,8 @@ Side-by-side runs stalling on a full pipe
 
 Tester runs stopping at node vcm with the longer reset window
    With the reset window twice as long (section 1.5), the residue bench's tester runs at 1.2 V and 27 C
-   (single runs of ``signoff sim ... residue`` at tt, ss_cold and ff_hot) all stopped on a timestep too small
+   (single runs of ``signoff sim ... residue`` at tt, ss_cold and ff_hot, extracted core, other blocks
+   schematic) all stopped on a timestep too small
    at node vcm, 0.31 to 0.39 ns after the start of a rising clock edge (3.80, 4.70 and 4.90 us), with the
    2 ns step ceiling and reltol 1e-4, while the corner runs went through. A copy of the ss tester deck with a
    0.5 ns ceiling ran through in 16.6 CPU-minutes and read +0.068/+0.052 % (banks A/B) at code 8, -0.073/-0.083
@@ -805,7 +806,8 @@ comes with the drift of the nominal miss, the residue memory of the differential
 whose on-resistance at mid-rail depends on the threshold of each gate. That link is likely but was not shown
 sample by sample. The row gain_error_mismatch stays open until the drift is removed.
 
-``make mismatch`` ran again on commit 63b7143, with the reset window twice as long (section 1.5), in 75 minutes
+``make mismatch`` ran again on commit 63b7143 (merged extracted core, other blocks schematic, fixed seeds), with
+the reset window twice as long (section 1.5), in 75 minutes
 on 8 cores and 541 CPU-minutes for the three nominal runs and 18 samples (18 to 27 CPU-minutes a sample). The
 table below has the same columns.
 
