@@ -96,6 +96,7 @@ mismatch`` on commit d8cbf5c, whose reset window was half as long as the present
 a transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
 transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model"
 is the real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
+The residue gain rows come from a fit that holds the DAC step at VREF, which reads below each bank's slope.
 
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
@@ -127,9 +128,11 @@ Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             -
 Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     63b7143
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is met at every corner with a reset window twice the first cut's, and on
-all 18 mismatch samples, where the run d8cbf5c, with the shorter window, missed the limit on four of six ss_cold
-samples. CI does not run the samples because the 18 runs, each trimming again, do not fit its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
+The residue gain error after trim is met at every corner with a reset window twice the first cut's. The run
+mm63b71 reads every mismatch sample within the limit, where the run d8cbf5c, with the shorter window, missed it on
+four of six ss_cold samples, but both come from a fit that holds the DAC step at VREF. With the residue gain taken
+as each bank's slope, the row fails at ss_cold on a mismatch sample, at one of the codes that the trim keeps under
+tester noise. CI does not run the samples because the 18 runs, each trimming again, do not fit its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
 0.1 % of the project's own row. The specification judges the power-up and power rows at tt only. The
 comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase
 margins are the worst over trim codes 0, 8 and 15, over which each margin must be monotonic, and the core alone
@@ -137,8 +140,7 @@ also reads 73.52 deg at ss, 1.32 V, -40 C. The noise row is an estimate from .no
 at 125 C at each process and supply. The model takes that estimate at the corner's own temperature, and an
 assumed comparator noise of 1 mV rms.
 
-The stretch goals of a gain error after trim of at most 0.15 % and of an SNDR of at least 48 dB are met at every
-corner.
+The SNDR stretch goal of 48 dB is met at every corner, and the gain-error stretch goal is not shown met.
 
 The digital and layout rows have no corners. They are given below from the run 63b7143.
 
@@ -228,7 +230,8 @@ under the header ``trim_code,vin_v,dout``. The code lies in 0 to 15, the level w
 
 For each code the mid-scale offset is first taken from the mean code error. The residue gain G, one value for
 both banks, is then fitted by least squares of the code error against the transfer of section 6, searched within
-2 +/- 0.03, and the offset is refined beside it. The code whose G lies nearest 2 is kept, the lower one on a tie.
+2 +/- 0.03, and the offset is refined beside it. G is fitted against a transfer whose DAC step stays at VREF, so
+gain_error_pct reads below the residue gain error. The code whose G lies nearest 2 is kept, the lower one on a tie.
 The command prints trim_code, trim_gain and trim_offset_lsb and writes the result below. Missing, garbled or
 out-of-range captures, and a fit at the edge of the search span, end with a message and exit code 2, and no code
 is given.

@@ -847,7 +847,10 @@ table below has the same columns.
      - 0, 0.0950, -0.054 to +0.290
      - 1, 0.1673, -0.157 to +0.298
 
-Every sample now meets 0.4 %: ss_cold 0.0282 to 0.1373 %, tt 0.0496 to 0.1599 % and ff_hot 0.1673 to 0.2892 %.
+Every sample now reads within 0.4 %: ss_cold 0.0282 to 0.1373 %, tt 0.0496 to 0.1599 % and ff_hot 0.1673 to
+0.2892 %. These figures come from a fit that holds the DAC step at VREF, which reads below each bank's slope; with
+the residue gain taken as each bank's slope, the row fails at ss_cold on a mismatch sample, at one of the codes
+that the trim keeps under tester noise.
 The ss_cold spread has closed with the reset memory. But the trim now puts eight of the 18 samples on code 0,
 an end of the range, and their errors after trim are higher at tt and ff_hot than on commit d8cbf5c. The main
 cause is the trim fit. The trim reads each code's gain from DOUT at tester levels 1/8 LSB apart, and

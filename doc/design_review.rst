@@ -210,8 +210,9 @@ test or run that covers it.
        the longer window made every tester run stop on a timestep too small at node vcm with 2 ns.
      - ``residue`` bench: ``gain_error_pct`` and ``memory_mv_per_v`` at every corner. The CI run on commit
        63b7143 reads 0.0488 % at ss_cold, 0.0592 % at tt and 0.1069 % at ff_hot, and noise 454.6 uV at ff_hot.
-       ``make mismatch`` on the same commit, outside CI, meets 0.4 % on all 18 samples (worst 0.2892 % at
-       ff_hot, ss_cold 0.1373 %).
+       ``make mismatch`` on the same commit, outside CI, reads all 18 samples within 0.4 % (worst 0.2892 % at
+       ff_hot, ss_cold 0.1373 %) from a fit that holds the DAC step at VREF; with each bank's slope, a sample
+       fails at ss_cold.
    * - G2
      - The 18 residue mismatch samples never run in CI, so gain_error_mismatch can never be met, and CI takes
        longer than its aim.

@@ -38,7 +38,8 @@ The table gives each row of the specification with its figures from the clean-cl
 63b7143, which took 85.6 minutes on 8 cores and ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the
 core. The transistor figures come from simulations in which the amplifier core is the netlist extracted from its
 drawn layout (with each transistor's fingers merged) and the other blocks are schematics with estimated wire
-loads. The model figures come from the real-number model with that corner's block parameters.
+loads. The model figures come from the real-number model with that corner's block parameters. The residue gain
+rows come from a fit that holds the DAC step at VREF, which reads below each bank's slope.
 `signoff run signoff/adc.toml --release` was run once, on commit e2168ca before the longer reset window, and
 ended SIGNOFF FAIL: its residue bench at ss_cold ran out of its 90 minutes while up to 16 ngspice runs shared 8
 cores, and the model bench's fixture read 0.4032 % there. It was not run again on this build, whose rows in
@@ -47,7 +48,7 @@ cores, and the model bench's fixture read 0.4032 % there. It was not run again o
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Residue gain error after trim | at most 0.4 % | 0.1069 % (bank B, trim code 4); tt 0.0592 % at code 3, ss_cold 0.0488 % at code 1 | ff_hot | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on 63b7143: 0.2892 % at ff_hot sample 5 (tt 0.1599, ss_cold 0.1373 worst), every sample met | ff_hot | residue | extracted core, pending |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); fails at ss_cold on a mismatch sample, at one of the codes that the trim keeps under tester noise, with the residue gain taken as each bank's slope; `make mismatch` on 63b7143, from the fit that holds the DAC step at VREF: 0.2892 % at ff_hot sample 5 (tt 0.1599, ss_cold 0.1373 worst) | ff_hot | residue | extracted core, pending |
 | Residue gain error before trim (reported) | none | 0.1867 % at ss_cold, 0.0470 % at tt, 0.0256 % at ff_hot (code 8); codes 0 and 15 read -0.117 and +0.203 % at tt | | residue | extracted core |
 | Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1428 %, missed (bank A); tt 0.1160, ss_cold 0.1211 | ff_hot | convert | extracted core, pending |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
@@ -82,9 +83,10 @@ That read as +0.44 % of residue gain, and 0.4302 % after trim. The reset window 
 drift from the trim condition to ss_cold is about +0.12 % at code 8, and ss_cold reads 0.0488 % after trim (design
 notes, section 1.5). The residue bench prints the fit's coefficient on the residue before the last (memory):
 -3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. `make mismatch` on the same commit, outside CI
-(section 7), meets 0.4 % on all 18 samples, with ss_cold now 0.028 to 0.137 % where four of six missed before,
-but the trim puts eight samples on code 0, because its fit from DOUT misreads the gain by up to about 0.1 %
-(design notes, section 3).
+(section 7), reads 0.028 to 0.137 % at ss_cold, where four of six missed before, but those figures come from a
+fit that holds the DAC step at VREF. With the residue gain taken as each bank's slope, the row fails at ss_cold on
+a mismatch sample, at one of the codes that the trim keeps under tester noise. The trim puts eight samples on code
+0, because its fit from DOUT misreads the gain by up to about 0.1 % (design notes, section 3).
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
@@ -129,7 +131,8 @@ on VO while the reset still conducts. The logic changes its levels at the fallin
 only between the opening and the closing of the next edge.
 
 The trim applies DC levels at VIN for each code, fits the residue gain and the mid-scale offset by least squares
-against the converter's transfer, and keeps the code whose gain lies nearest 2. The production tester writes one
+against the converter's transfer, and keeps the code whose gain lies nearest 2. G is fitted against a transfer
+whose DAC step stays at VREF, so gain_error_pct reads below the residue gain error. The production tester writes one
 CSV row a conversion under the header `trim_code,vin_v,dout` (code 0 to 15, level within +/-0.6 V, DOUT 0 to 255),
 with at least 64 levels at each of two or more codes. The trim package python/adc_trim needs nothing of the bench
 harness and reads these captures:
