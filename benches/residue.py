@@ -59,6 +59,8 @@ def main():
     print(f"offset_b_mv = {corner.offset_b_v * 1e3:.4f}")
     print(f"offset_mv = {corner.offset_v * 1e3:.4f}")
     print(f"fit_residual_uv = {corner.residual_v * 1e6:.2f}")
+    print(f"dac_weight_a = {corner.dac_a:.5f}")
+    print(f"dac_weight_b = {corner.dac_b:.5f}")
     print(f"memory_a_mv_per_v = {memory['a'] * 1e3:.3f}")
     print(f"memory_b_mv_per_v = {memory['b'] * 1e3:.3f}")
     print(f"memory_mv_per_v = {worse_memory(memory) * 1e3:.3f}")

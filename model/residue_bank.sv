@@ -19,12 +19,17 @@ module residue_bank (
     from_input = input_sample;
   endtask
 
+  // The DAC charge passes through the same closed loop as the held sample,
+  // so the bank amplifies z = held - D VREF / 2 and its DAC step follows the
+  // gain:  r' = G z + c3 z^3 + c.
   // The first residue leaves out the bank's constant, because the input
   // offset already carries it.
   function automatic real residue(input int decision);
     real constant;
+    real z;
     constant = from_input ? 0.0 : constant_v;
-    return gain * held_v + cubic * held_v * held_v * held_v + constant - decision * vref_v;
+    z        = held_v - decision * vref_v / 2.0;
+    return gain * z + cubic * z * z * z + constant;
   endfunction
 
 endmodule

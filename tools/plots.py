@@ -94,7 +94,7 @@ PAIRS_HEADER = ("bank", "x_v", "y_v", "decision")
 
 
 def read_pairs(path):
-    """Residue pairs of each bank: {bank: (V(k), V(k+1) + D(k+1) VREF)} in volts."""
+    """Residue pairs of each bank: {bank: (V(k), V(k+1) plus the bank's fitted DAC step)} in volts."""
     lines = read_lines(path)
     if tuple(lines[0].split()) != PAIRS_HEADER:
         raise PlotError(f"{path} line 1: header {lines[0]!r}, expected {' '.join(PAIRS_HEADER)!r}")
@@ -245,7 +245,7 @@ def residue_plot(path, out, corner="tt"):
         deviation.plot(x, (y - gain * x - constant) * 1e3, "o", color=colour, markersize=3,
                        label=f"bank {bank.upper()}, G = {gain:.5f}")
     transfer.set_xlabel("V(k) (V)")
-    transfer.set_ylabel("V(k+1) + D(k+1) VREF (V)")
+    transfer.set_ylabel("V(k+1) + fitted DAC step (V)")
     deviation.set_xlabel("V(k) (V)")
     deviation.set_ylabel("deviation from G x + c (mV)")
     for axis in (transfer, deviation):

@@ -4,7 +4,8 @@
 """The converter's transfer as the logic computes it.
 
 A 1.5-bit stage decides D in {-1, 0, +1} against +/- VREF/4 and forms the residue
-r' = G r - D VREF. The logic adds the decisions as
+r' = G (r - D VREF / 2): the DAC charge passes through the same closed loop as
+the held sample, so the DAC step follows the residue gain G. The logic adds the decisions as
 S = sum(D_i 2^(7-i), i = 1..7) + D8 / 2 and DOUT = clamp(floor(S + 128), 0, 255).
 Inputs are differential volts; vectors of inputs are evaluated at once, and a
 leading axis of gains evaluates many gains at once.
@@ -47,7 +48,7 @@ def convert(vin, gain=2.0, offset=0.0, gain_b=None, threshold_hi=VREF / 4, thres
         decisions.append(level)
         if stage < STAGES:
             stage_gain = gain_a if stage % 2 == 1 else gain_b
-            residue = stage_gain * residue - level * VREF
+            residue = stage_gain * (residue - level * VREF / 2)
     return dout_from_decisions(np.stack(decisions, axis=-1))
 
 

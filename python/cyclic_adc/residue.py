@@ -6,8 +6,11 @@
 Cycle k of a conversion leaves the residue V(k) on VO, and the comparators
 decide D(k+1) on it at the edge that samples it (V(0) is the input). The bank
 that amplifies in cycle k + 1 (bank A in odd cycles, bank B in even ones)
-forms V(k+1) = G V(k) - D(k+1) VREF, so each bank's gain G and offset come
-from a least-squares line through the pairs (V(k), V(k+1) + D(k+1) VREF) of
+forms V(k+1) = G (V(k) - w D(k+1) VREF / 2) + c: its DAC charge passes
+through the same closed loop as the held sample, so the DAC step follows the
+gain, and w, the DAC weight, is 1 in an ideal bank. Each bank's gain G, the
+slope of its residue transfer, comes from a least-squares fit of
+V(k+1) = G V(k) - s D(k+1) VREF + c with a free DAC term s = w G / 2 over
 every recirculated residue (k >= 1), with the decisions that the comparators
 made. The first residue (k = 0) gives the mid-scale offset at the input.
 """
@@ -128,15 +131,18 @@ def bank_steps(bank, first=False):
 
 
 def bank_pairs(conversions, bank, first=False):
-    """(V(k), V(k+1) + D(k+1) VREF) and D(k+1) of one bank ('a' or 'b'); first keeps only k = 0."""
+    """V(k), V(k+1), D(k+1) and the DAC step D(k+1) VREF of one bank ('a' or 'b');
+    first keeps only k = 0."""
     steps = bank_steps(bank, first)
-    x, y, decided = [], [], []
+    x, y, decided, step = [], [], [], []
     for conversion in conversions:
         for k in steps:
             x.append(conversion.residues[k])
-            y.append(conversion.residues[k + 1] + conversion.decisions[k] * conversion.vref[k + 1])
+            y.append(conversion.residues[k + 1])
             decided.append(conversion.decisions[k])
-    return np.asarray(x, dtype=float), np.asarray(y, dtype=float), np.asarray(decided, dtype=int)
+            step.append(conversion.decisions[k] * conversion.vref[k + 1])
+    return (np.asarray(x, dtype=float), np.asarray(y, dtype=float), np.asarray(decided, dtype=int),
+            np.asarray(step, dtype=float))
 
 
 END_V = 0.3                      # a fit must reach beyond +/-END_V
@@ -158,35 +164,42 @@ def check_coverage(x, decided, name="bank"):
         raise ResidueError(f"{name}: " + ", ".join(lacking))
 
 
-def fit_terms(x, y, powers, least, span_v):
-    """Least-squares coefficients of y = sum(a_p x^p) over the powers, in their
-    order, and the rms residual (V)."""
+def fit_columns(x, columns, y, least, span_v):
+    """Least-squares coefficients of y = sum(a_i column_i), in the columns' order,
+    and the rms residual (V). x is the held residue, whose span is checked."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape:
-        raise ResidueError("residue pairs must be two vectors of one length")
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if x.ndim != 1 or x.shape != y.shape or any(column.shape != x.shape for column in columns):
+        raise ResidueError("residue pairs must be vectors of one length")
     if x.size < least:
-        raise ResidueError(f"{x.size} residues are too few for {len(powers)} terms")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ResidueError(f"{x.size} residues are too few for {len(columns)} terms")
+    if not all(np.all(np.isfinite(vector)) for vector in [x, y] + columns):
         raise ResidueError("residues hold values that are not numbers")
     if np.ptp(x) < span_v:
         raise ResidueError(f"residues span only {np.ptp(x):.3f} V")
-    matrix = np.column_stack([x ** power for power in powers])
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < len(columns):
+        raise ResidueError(f"too few distinct residues for {len(columns)} terms")
     solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
     residual = y - matrix @ solution
     return [float(value) for value in solution], float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fit_line(x, y):
-    """Least-squares G and c of y = G x + c, and the rms residual (V)."""
-    (gain, constant), residual = fit_terms(x, y, (1, 0), 4, VREF / 2)
-    return gain, constant, residual
+def fit_slope(x, y, step):
+    """Least-squares G, DAC weight w and c of y = G x - (w G / 2) step + c, with
+    step = D VREF, and the rms residual (V)."""
+    (gain, dac, constant), residual = fit_columns(x, (x, -np.asarray(step, dtype=float), np.ones(len(x))), y,
+                                                  4, VREF / 2)
+    return gain, 2 * dac / gain, constant, residual
 
 
 @dataclass
 class ResidueGain:
-    gain_a: float
+    gain_a: float                # slope of each bank's residue transfer
     gain_b: float
+    dac_a: float                 # DAC weight w of each bank, 1 when the DAC step follows the gain
+    dac_b: float
     offset_a_v: float            # input-referred offset of each bank's residue
     offset_b_v: float
     offset_v: float              # mid-scale offset at the converter's input, from the first residue
@@ -210,35 +223,34 @@ def residue_gain(conversions, coverage=True):
         raise ResidueError("no conversions to fit")
     fits = {}
     for bank in ("a", "b"):
-        x, y, decided = bank_pairs(conversions, bank)
+        x, y, decided, step = bank_pairs(conversions, bank)
         if coverage:
             check_coverage(x, decided, f"bank {bank.upper()}")
-        fits[bank] = fit_line(x, y)
-    gain_a, constant_a, residual_a = fits["a"]
-    gain_b, constant_b, residual_b = fits["b"]
-    x, y, _ = bank_pairs(conversions, "a", first=True)
-    offset = float(-np.mean(y - gain_a * x) / gain_a)
-    return ResidueGain(gain_a, gain_b, -constant_a / gain_a, -constant_b / gain_b, offset,
+        fits[bank] = fit_slope(x, y, step)
+    gain_a, dac_a, constant_a, residual_a = fits["a"]
+    gain_b, dac_b, constant_b, residual_b = fits["b"]
+    x, y, _, step = bank_pairs(conversions, "a", first=True)
+    offset = float(-np.mean(y - gain_a * (x - dac_a * step / 2)) / gain_a)
+    return ResidueGain(gain_a, gain_b, dac_a, dac_b, -constant_a / gain_a, -constant_b / gain_b, offset,
                        max(residual_a, residual_b), len(conversions))
 
 
 def memory_terms(conversions):
     """Each bank's coefficient (V/V) on the residue before V(k) in a fit of
-    V(k+1) + D(k+1) VREF = G V(k) + m V(k-1) + c, the part of an older residue
-    that a reset left behind."""
+    V(k+1) = G V(k) - s D(k+1) VREF + m V(k-1) + c, the part of an older
+    residue that a reset left behind."""
     if not conversions:
         raise ResidueError("no conversions to fit")
     terms = {}
     for bank in ("a", "b"):
-        x, y, _ = bank_pairs(conversions, bank)
-        older = [conversion.residues[k - 1] for conversion in conversions for k in bank_steps(bank)]
-        matrix = np.column_stack([x, np.asarray(older, dtype=float), np.ones_like(x)])
-        if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(y))):
-            raise ResidueError("residues hold values that are not numbers")
-        if len(y) < 5 or np.linalg.matrix_rank(matrix) < 3:
-            raise ResidueError(f"bank {bank.upper()}: too few distinct residues for the memory term")
-        solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
-        terms[bank] = float(solution[1])
+        x, y, _, step = bank_pairs(conversions, bank)
+        older = np.asarray([conversion.residues[k - 1] for conversion in conversions for k in bank_steps(bank)],
+                           dtype=float)
+        try:
+            solution, _ = fit_columns(x, (x, -step, older, np.ones_like(x)), y, 5, 0.0)
+        except ResidueError as error:
+            raise ResidueError(f"bank {bank.upper()}, memory term: {error}") from None
+        terms[bank] = solution[2]
     return terms
 
 

@@ -10,8 +10,9 @@ from cyclic_adc.model import ModelParams
 from cyclic_adc.residue import Conversion, ResidueError
 
 
-def conversion(vin, gain_a, gain_b, cubic=0.0, constant_a=0.0, constant_b=0.0, offset=0.0):
-    """One conversion of an ideal-threshold converter with the given banks."""
+def conversion(vin, gain_a, gain_b, cubic=0.0, constant_a=0.0, constant_b=0.0, offset=0.0, dac_a=1.0, dac_b=1.0):
+    """One conversion of an ideal-threshold converter with the given banks: each
+    amplifies z = x - w D VREF / 2, with its DAC weight w, as G z + c3 z^3 + c."""
     residues, decisions = [vin], []
     for k in range(8):
         level = 1 if residues[k] > VREF / 4 else (-1 if residues[k] < -VREF / 4 else 0)
@@ -19,10 +20,11 @@ def conversion(vin, gain_a, gain_b, cubic=0.0, constant_a=0.0, constant_b=0.0, o
         if k == 7:
             break
         bank_a = k % 2 == 0
-        gain = gain_a if bank_a else gain_b
+        gain, dac = (gain_a, dac_a) if bank_a else (gain_b, dac_b)
         x = residues[k] - offset if k == 0 else residues[k]
+        z = x - dac * level * VREF / 2
         constant = 0.0 if k == 0 else (constant_a if bank_a else constant_b)
-        residues.append(gain * x + cubic * x ** 3 + constant - level * VREF)
+        residues.append(gain * z + cubic * z ** 3 + constant)
     return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
 
 
@@ -46,7 +48,7 @@ def test_cubic_fit_recovers_known_terms():
 
 @pytest.mark.parametrize("x, y", [
     ([0.1, 0.2, 0.3], [0.2, 0.4, 0.6]),                              # too few
-    (np.linspace(-0.1, 0.1, 9), np.linspace(-0.2, 0.2, 9)),           # too narrow
+    (np.linspace(-0.05, 0.05, 9), np.linspace(-0.1, 0.1, 9)),         # too narrow
     (np.linspace(-0.5, 0.5, 9), [np.nan] + [0.0] * 8),                # not numbers
     (np.linspace(-0.5, 0.5, 9), np.zeros(8)),                         # lengths differ
 ])
@@ -66,6 +68,16 @@ def test_banks_kept_apart():
     swapped, _ = residue_params(conversions(gain_a=1.996, gain_b=2.004))
     assert swapped["gain_a"] == pytest.approx(1.996, abs=1e-9)
     assert residual < 1e-9
+
+
+def test_dac_step_follows_the_gain():
+    # the bank amplifies z = x - D VREF / 2, so a gain error scales the DAC step too
+    values, residual = residue_params(conversions(gain_a=2.008, gain_b=1.992))
+    assert values["gain_a"] == pytest.approx(2.008, abs=1e-9)
+    assert values["gain_b"] == pytest.approx(1.992, abs=1e-9)
+    assert residual < 1e-9
+    held, _ = residue_params(conversions(gain_a=2.008, gain_b=1.992, dac_a=2 / 2.008, dac_b=2 / 1.992))
+    assert abs(held["gain_a"] - 2.008) > 1e-3
 
 
 def test_constants_cubic_and_input_offset():

@@ -20,19 +20,23 @@ CENTRES = code_centre(np.arange(256))
 
 
 def reference_codes(params, vin, first_constant=False):
-    """The model's residue equations in numpy, in the bench's order of operations."""
+    """The model's residue equations in numpy, in the bench's order of operations.
+    The first decision is taken on VIN through the comparator mux, ahead of the
+    input offset, which the sample carries."""
     residue = np.asarray(vin, dtype=float) - params.input_offset_v
     first = not first_constant
     decisions = []
     for stage in range(1, 9):
-        decision = np.where(residue > params.th_hi_v, 1, np.where(residue > params.th_lo_v, 0, -1))
+        compared = np.asarray(vin, dtype=float) if stage == 1 else residue
+        decision = np.where(compared > params.th_hi_v, 1, np.where(compared > params.th_lo_v, 0, -1))
         decisions.append(decision)
         if stage % 2 == 1:
             gain, cubic, constant = params.gain_a, params.cubic_a, params.constant_a_v
         else:
             gain, cubic, constant = params.gain_b, params.cubic_b, params.constant_b_v
         constant = 0.0 if first else constant
-        residue = gain * residue + cubic * residue * residue * residue + constant - decision * params.vref_v
+        z = residue - decision * params.vref_v / 2
+        residue = gain * z + cubic * z * z * z + constant
         first = False
     twice_sum = sum(decision * 2 ** (8 - stage) for stage, decision in enumerate(decisions, start=1))
     return np.clip((twice_sum + 256) // 2, 0, 255)

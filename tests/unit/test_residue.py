@@ -5,23 +5,25 @@ import numpy as np
 import pytest
 
 from cyclic_adc.residue import (INPUTS, Conversion, ResidueError, bank_pairs, check_coverage,
-                                conversions_from_figures, decision_of, draw_spread, fit_line, printed_count,
+                                conversions_from_figures, decision_of, draw_spread, fit_slope, printed_count,
                                 memory_terms, read_conversions, reset_lead, residue_gain, sample, thresholds,
                                 worse_memory)
 
 VREF = 0.5
 
 
-def convert(vin, gain_a=2.0, gain_b=2.0, constant_a=0.0, constant_b=0.0, high=0.125, low=-0.125):
-    """Residues and decisions of one conversion of a linear MDAC."""
+def convert(vin, gain_a=2.0, gain_b=2.0, constant_a=0.0, constant_b=0.0, high=0.125, low=-0.125, dac_a=1.0,
+            dac_b=1.0):
+    """Residues and decisions of one conversion of a linear MDAC whose DAC step,
+    w G VREF / 2, follows the gain G (w = dac_a, dac_b)."""
     residues, decisions = [vin], []
     for k in range(8):
         value = residues[-1]
         level = 1 if value > high else (-1 if value < low else 0)
         decisions.append(level)
         if k < 7:
-            gain, constant = (gain_a, constant_a) if k % 2 == 0 else (gain_b, constant_b)
-            residues.append(gain * value - level * VREF + constant)
+            gain, constant, dac = (gain_a, constant_a, dac_a) if k % 2 == 0 else (gain_b, constant_b, dac_b)
+            residues.append(gain * (value - dac * level * VREF / 2) + constant)
     return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
 
 
@@ -35,7 +37,7 @@ def remembering(vin, gain=2.0, memory_a=0.0, memory_b=0.0):
         if k < 7:
             memory = (memory_a if k % 2 == 0 else memory_b) if k >= 1 else 0.0
             older = residues[k - 1] if k >= 1 else 0.0
-            residues.append(gain * value - level * VREF + memory * older)
+            residues.append(gain * (value - level * VREF / 2) + memory * older)
     return Conversion(np.array(residues), np.array(decisions), np.full(8, VREF))
 
 
@@ -55,6 +57,22 @@ def test_known_gains_of_both_banks(gain_a, gain_b):
     assert found.offset_a_v == pytest.approx(-1e-3 / gain_a, abs=1e-9)
     assert found.offset_b_v == pytest.approx(2e-3 / gain_b, abs=1e-9)
     assert found.residual_v < 1e-9
+
+
+@pytest.mark.parametrize("dac_a, dac_b", [(0.997, 1.002), (1.002, 0.997)])
+def test_dac_weight_of_each_bank(dac_a, dac_b):
+    found = residue_gain(run(gain_a=2.004, gain_b=1.996, dac_a=dac_a, dac_b=dac_b))
+    assert found.gain_a == pytest.approx(2.004, abs=1e-9)
+    assert found.gain_b == pytest.approx(1.996, abs=1e-9)
+    assert found.dac_a == pytest.approx(dac_a, abs=1e-9)
+    assert found.dac_b == pytest.approx(dac_b, abs=1e-9)
+
+
+def test_step_held_at_vref_still_gives_the_slope():
+    # a DAC step held at VREF is a weight of 2 / G
+    found = residue_gain(run(gain_a=2.008, gain_b=1.992, dac_a=2 / 2.008, dac_b=2 / 1.992))
+    assert found.error_a_pct() == pytest.approx(0.4, abs=1e-6)
+    assert found.error_b_pct() == pytest.approx(-0.4, abs=1e-6)
 
 
 def test_first_residue_gives_input_offset():
@@ -95,12 +113,15 @@ def test_memory_term_absent_and_garbled():
 
 def test_banks_take_alternate_cycles():
     conversions = run(gain_a=2.01, gain_b=1.99)
-    x_a, _, _ = bank_pairs(conversions, "a")
-    x_b, _, _ = bank_pairs(conversions, "b")
+    x_a, y_a, decided_a, step_a = bank_pairs(conversions, "a")
+    x_b, _, _, _ = bank_pairs(conversions, "b")
     assert np.allclose(x_a, [conversions[0].residues[k] for k in (2, 4, 6)] +
                        [conversions[1].residues[k] for k in (2, 4, 6)])
     assert np.allclose(x_b, [conversions[0].residues[k] for k in (1, 3, 5)] +
                        [conversions[1].residues[k] for k in (1, 3, 5)])
+    assert np.allclose(y_a, [conversions[0].residues[k] for k in (3, 5, 7)] +
+                       [conversions[1].residues[k] for k in (3, 5, 7)])
+    assert np.array_equal(step_a, decided_a * VREF)
 
 
 def test_decisions_the_comparators_made_are_used():
@@ -113,7 +134,7 @@ def test_decisions_the_comparators_made_are_used():
 def test_coverage_of_range_and_thresholds():
     with pytest.raises(ResidueError):
         residue_gain(run(inputs=(0.05, 0.06)))
-    x, _, decided = bank_pairs(run(), "a")
+    x, _, decided, _ = bank_pairs(run(), "a")
     check_coverage(x, decided)
     with pytest.raises(ResidueError):
         check_coverage(x[x > -0.3], decided[x > -0.3])
@@ -132,9 +153,11 @@ def test_garbled_or_missing_residues_fail():
     with pytest.raises(ResidueError):
         residue_gain([])
     with pytest.raises(ResidueError):
-        fit_line([0.1, 0.2, 0.3], [0.2, 0.4, 0.6])
+        fit_slope([0.1, 0.2, 0.3], [0.2, 0.4, 0.6], [0, 0, 0.5])
     with pytest.raises(ResidueError):
-        fit_line([0.1, 0.11, 0.12, 0.13], [0.2, 0.22, 0.24, 0.26])
+        fit_slope([0.1, 0.11, 0.12, 0.13], [0.2, 0.22, 0.24, 0.26], [0, 0, 0, 0.5])
+    with pytest.raises(ResidueError, match="too few distinct"):
+        fit_slope([-0.4, -0.2, 0.2, 0.4], [-0.3, -0.4, 0.4, 0.3], [0, 0, 0, 0])
 
 
 # ------------------------------------------------------------------------------
