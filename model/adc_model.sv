@@ -16,8 +16,8 @@ module adc_model #(
 
   input  real        gain_a,
   input  real        gain_b,
-  input  real        cubic_a,
-  input  real        cubic_b,
+  input  real        dac_weight_a,
+  input  real        dac_weight_b,
   input  real        constant_a_v,
   input  real        constant_b_v,
   input  real        input_offset_v,
@@ -46,8 +46,8 @@ module adc_model #(
 
   input_sampler #(.TABLE_SIZE(TABLE_SIZE)) sampler (.tau_vin_v, .tau_ns, .tau_points);
 
-  residue_bank bank_a (.gain(gain_a), .cubic(cubic_a), .constant_v(constant_a_v), .vref_v);
-  residue_bank bank_b (.gain(gain_b), .cubic(cubic_b), .constant_v(constant_b_v), .vref_v);
+  residue_bank bank_a (.gain(gain_a), .dac_weight(dac_weight_a), .constant_v(constant_a_v), .vref_v);
+  residue_bank bank_b (.gain(gain_b), .dac_weight(dac_weight_b), .constant_v(constant_b_v), .vref_v);
 
   comparator_model comparator_hi (.threshold_v(th_hi_v), .out(dec_hi));
   comparator_model comparator_lo (.threshold_v(th_lo_v), .out(dec_lo));

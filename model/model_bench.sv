@@ -31,8 +31,8 @@ module model_bench;
   // ideal unless a plusarg says otherwise
   real gain_a             = 2.0;
   real gain_b             = 2.0;
-  real cubic_a            = 0.0;
-  real cubic_b            = 0.0;
+  real dac_weight_a       = 1.0;
+  real dac_weight_b       = 1.0;
   real constant_a_v       = 0.0;
   real constant_b_v       = 0.0;
   real input_offset_v     = 0.0;
@@ -51,7 +51,7 @@ module model_bench;
 
   adc_model #(.TABLE_SIZE(TABLE_SIZE)) analog (
     .clk, .levels, .dec_hi, .dec_lo, .sample_v, .samples,
-    .gain_a, .gain_b, .cubic_a, .cubic_b, .constant_a_v, .constant_b_v, .input_offset_v, .vref_v,
+    .gain_a, .gain_b, .dac_weight_a, .dac_weight_b, .constant_a_v, .constant_b_v, .input_offset_v, .vref_v,
     .th_hi_v, .th_lo_v, .comparator_noise_v, .sampled_noise_v, .residue_noise_v, .seed,
     .tau_vin_v, .tau_ns, .tau_points
   );
@@ -93,8 +93,8 @@ module model_bench;
   task automatic read_parameters();
     gain_a             = real_arg("gain_a", gain_a);
     gain_b             = real_arg("gain_b", gain_b);
-    cubic_a            = real_arg("cubic_a", cubic_a);
-    cubic_b            = real_arg("cubic_b", cubic_b);
+    dac_weight_a       = real_arg("dac_weight_a", dac_weight_a);
+    dac_weight_b       = real_arg("dac_weight_b", dac_weight_b);
     constant_a_v       = real_arg("constant_a_v", constant_a_v);
     constant_b_v       = real_arg("constant_b_v", constant_b_v);
     input_offset_v     = real_arg("input_offset_v", input_offset_v);

@@ -6,7 +6,7 @@
 
 module residue_bank (
   input real gain,
-  input real cubic,           // 1/V^2
+  input real dac_weight,      // 1 when the DAC step follows the gain exactly
   input real constant_v,
   input real vref_v
 );
@@ -20,16 +20,13 @@ module residue_bank (
   endtask
 
   // The DAC charge passes through the same closed loop as the held sample,
-  // so the bank amplifies z = held - D VREF / 2 and its DAC step follows the
-  // gain:  r' = G z + c3 z^3 + c.
+  // so the DAC step follows the gain:  r' = G (held - w D VREF / 2) + c.
   // The first residue leaves out the bank's constant, because the input
   // offset already carries it.
   function automatic real residue(input int decision);
     real constant;
-    real z;
     constant = from_input ? 0.0 : constant_v;
-    z        = held_v - decision * vref_v / 2.0;
-    return gain * z + cubic * z * z * z + constant;
+    return gain * (held_v - dac_weight * decision * vref_v / 2.0) + constant;
   endfunction
 
 endmodule

@@ -5,8 +5,14 @@
 
 The tester applies DC levels at VIN for each trim code and reads DOUT, one
 capture a conversion. For each code the residue gain G and the mid-scale
-offset are fitted by least squares of the code error against the converter's
-transfer, and the code whose G lies nearest 2 is kept. The fit sees DOUT only.
+offset are fitted by least squares against the converter's transfer, and the
+code whose G lies nearest 2 is kept. The fit sees DOUT only.
+
+The DAC step follows the residue gain, so a gain error moves each code edge
+by at most about (G / 2 - 1) VREF / 4, and the converter's own VREF sets its
+full scale, which moves the edges much as a gain error does. The fit therefore
+reads each code edge from a fine staircase and fits the edges to those of the
+transfer with a free offset and input scale (fit_gain_offset).
 
 A capture file is CSV with the header line trim_code,vin_v,dout and one row a
 conversion: the trim code (0 to 15), the differential DC level at VIN (V,
@@ -16,6 +22,7 @@ within +/-0.6 V) and DOUT (0 to 255).
 """
 import argparse
 import csv
+import functools
 import json
 import math
 import re
@@ -26,7 +33,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import LSB, TRIM_CODES
-from .transfer import convert, ideal_code
+from .transfer import convert
 
 
 class TrimError(Exception):
@@ -171,46 +178,105 @@ def _check_codes(groups, origin=None, source=None):
 # Fit
 # ------------------------------------------------------------------------------
 
-def trim_levels(step_lsb=1 / 8, span_v=0.49):
+def trim_levels(step_lsb=1 / 64, span_v=0.49):
     """Tester DC levels: a fine staircase over the range, short of the clamp."""
     return np.arange(-span_v, span_v + 1e-12, step_lsb * LSB)
 
 
-def _sse(levels, codes, gains, offsets):
-    """Squared code error for each pair of gains and offsets (broadcast)."""
-    gains, offsets = np.broadcast_arrays(np.atleast_1d(np.asarray(gains, dtype=float)),
-                                         np.atleast_1d(np.asarray(offsets, dtype=float)))
-    model = convert(levels[None, :], gain=gains[:, None], offset=offsets[:, None])
-    return ((model - codes[None, :]) ** 2).sum(axis=1)
+# A gain error moves a code edge by at most about (G / 2 - 1) VREF / 4, a
+# tenth of an LSB at 0.3 %, so the fit compares the code edges, each read to
+# a fraction of the staircase's step, rather than the codes themselves.
+MODEL_POINTS_PER_LSB = 128       # the transfer's edges are found on this grid
+COARSE_STEP = 1e-3
+FINE_STEP = 2e-5
+FINE_HALF_SPAN = 1.2e-3
+LEAST_EDGES = 32
 
 
-def _best(grid, sse):
-    """Centre of the grid points that share the least squared error."""
-    best = sse.min()
-    return float(np.mean(grid[sse == best])), float(best)
+def _edges(codes, start, stop, edges):
+    """Position (V) of each code edge j (DOUT j - 1 to j) in a uniform sweep of
+    codes from start to stop: start plus the share of the sweep below j."""
+    below = np.concatenate([[0], np.cumsum(np.bincount(codes, minlength=256))])
+    return start + (stop - start) * below[edges] / codes.size
 
 
-def fit_gain_offset(levels, codes, gain_span=0.03, coarse_step=2e-4, fine_step=4e-6):
-    """Least-squares residue gain and mid-scale offset (V) from DOUT at DC levels."""
+MODEL_MARGIN_V = 0.05            # the transfer is swept beyond the staircase by this much
+
+
+@functools.lru_cache(maxsize=8192)
+def _model_edges(gain, start, stop):
+    """Code edges (V) of the transfer at a residue gain, every edge 0 to 256, from
+    a sweep a margin wider than start to stop, so that an offset or a scale
+    does not push an edge that the staircase holds out of the sweep."""
+    delta = LSB / MODEL_POINTS_PER_LSB
+    start, stop = start - MODEL_MARGIN_V, stop + MODEL_MARGIN_V
+    sweep = np.arange(start + delta / 2, stop, delta)
+    return _edges(convert(sweep, gain=gain), start, start + sweep.size * delta, np.arange(257))
+
+
+def _edge_fit(gain, start, stop, edges, measured):
+    """Least squares of the measured edges against a (model edges) + b at one gain:
+    the squared residual and (a, b)."""
+    model = _model_edges(round(float(gain), 9), start, stop)[edges]
+    matrix = np.column_stack([model, np.ones_like(model)])
+    solution, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
+    residual = measured - matrix @ solution
+    return float(residual @ residual), solution
+
+
+def fit_gain_offset(levels, codes, gain_span=0.03):
+    """Residue gain, mid-scale offset (V) and input scale from DOUT at the DC
+    levels of a uniform staircase.
+
+    The converter turns a level x into the code of s x - offset, where the input
+    scale s is its full scale against the nominal VREF. Each code edge, the
+    level where DOUT passes from j - 1 to j, is read from the share of levels
+    below j, and the edges are fitted by least squares to those of the transfer
+    at a gain G, shifted and scaled; G is searched within 2 +/- gain_span."""
     levels = np.asarray(levels, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if levels.ndim != 1 or levels.shape != codes.shape or levels.size < MIN_LEVELS:
         raise TrimError(f"need at least {MIN_LEVELS} DC levels with one code each")
-    if not np.all(np.isfinite(codes)) or codes.min() < 0 or codes.max() > 255:
-        raise TrimError("DOUT outside 0..255 or not a number")
+    if not np.all(np.isfinite(codes)) or codes.min() < 0 or codes.max() > 255 or np.any(codes != np.round(codes)):
+        raise TrimError("DOUT outside 0..255 or not an integer")
+    if not np.all(np.isfinite(levels)):
+        raise TrimError("a DC level is not a number")
+    distinct = np.unique(levels)
+    if distinct.size < MIN_LEVELS:
+        raise TrimError(f"{distinct.size} distinct DC levels, at least {MIN_LEVELS} needed")
+    steps = np.diff(distinct)
+    step = (distinct[-1] - distinct[0]) / (distinct.size - 1)
+    if steps.max() > 1.01 * step or steps.min() < 0.99 * step:
+        raise TrimError("the DC levels are not a uniform staircase")
+    repeats = np.bincount(np.searchsorted(distinct, levels), minlength=distinct.size)
+    if repeats.min() != repeats.max():
+        raise TrimError("the DC levels are not converted the same number of times each")
+    codes = codes.astype(np.int64)
+    edges = np.arange(codes.min() + 2, codes.max() - 1)
+    if edges.size < LEAST_EDGES:
+        raise TrimError(f"DOUT spans {edges.size} inner code edges, at least {LEAST_EDGES} needed")
+    start, stop = float(distinct[0] - step / 2), float(distinct[-1] + step / 2)
+    measured = _edges(codes, start, stop, edges)
 
-    # offset first: a gain error leaves the mean code error near zero
-    offset = -float(np.mean(codes - ideal_code(levels))) * LSB
-    grid = np.arange(2 - gain_span, 2 + gain_span + 1e-12, coarse_step)
-    gain, _ = _best(grid, _sse(levels, codes, grid, offset))
-    if gain <= grid[0] + coarse_step or gain >= grid[-1] - coarse_step:
-        raise TrimError(f"fitted gain {gain:.5f} at the edge of the search span")
+    def residuals(grid):
+        return np.array([_edge_fit(gain, start, stop, edges, measured)[0] for gain in grid])
 
-    offsets = offset + np.arange(-0.5, 0.5 + 1e-12, 0.02) * LSB
-    offset, _ = _best(offsets, _sse(levels, codes, gain, offsets))
-    grid = np.arange(gain - 2 * coarse_step, gain + 2 * coarse_step + 1e-12, fine_step)
-    gain, error = _best(grid, _sse(levels, codes, grid, offset))
-    return gain, offset, error
+    # the grids lie on fixed lattices, so the model's edges are shared between fits
+    grid = np.round(np.arange(-round(gain_span / COARSE_STEP), round(gain_span / COARSE_STEP) + 1) * COARSE_STEP + 2,
+                    9)
+    coarse = grid[int(np.argmin(residuals(grid)))]
+    if coarse <= grid[0] or coarse >= grid[-1]:
+        raise TrimError(f"fitted gain {coarse:.5f} at the edge of the search span")
+    count = round(FINE_HALF_SPAN / FINE_STEP)
+    grid = np.round(coarse + np.arange(-count, count + 1) * FINE_STEP, 9)
+    fine = residuals(grid)
+    index = int(np.clip(np.argmin(fine), 2, grid.size - 3))
+    # vertex of a parabola through the least residual and its neighbours
+    curve = np.polyfit(grid[index - 2:index + 3] - grid[index], fine[index - 2:index + 3], 2)
+    gain = grid[index] - curve[1] / (2 * curve[0]) if curve[0] > 0 else grid[index]
+    gain = float(np.clip(gain, grid[index - 2], grid[index + 2]))
+    _, (slope, shift) = _edge_fit(grid[index], start, stop, edges, measured)
+    return gain, float(shift / slope), float(1 / slope)
 
 
 @dataclass
@@ -220,6 +286,7 @@ class TrimResult:
     offset_v: float
     gains: dict = field(default_factory=dict)
     offsets_v: dict = field(default_factory=dict)
+    scale: float = 1.0
 
     @property
     def gain_error_pct(self):
@@ -228,21 +295,21 @@ class TrimResult:
     def as_dict(self):
         return {"trim_code": self.code, "gain": self.gain, "gain_error_pct": self.gain_error_pct,
                 "offset_v": self.offset_v, "offset_lsb": self.offset_v / LSB,
-                "gains": self.gains, "offsets_v": self.offsets_v}
+                "gains": self.gains, "offsets_v": self.offsets_v, "input_scale": self.scale}
 
 
 def trim_captures(captures):
     """Fits every code present and keeps the one nearest a gain of 2 (the lower code on a tie)."""
     groups = _by_code(captures)
     _check_codes(groups)
-    gains, offsets = {}, {}
+    gains, offsets, scales = {}, {}, {}
     for code, (levels, dout) in groups.items():
         try:
-            gains[code], offsets[code], _ = fit_gain_offset(levels, dout)
+            gains[code], offsets[code], scales[code] = fit_gain_offset(levels, dout)
         except TrimError as error:
             raise TrimError(f"trim code {code}: {error}") from None
     best = min(gains, key=lambda code: (abs(gains[code] - 2), code))
-    return TrimResult(best, gains[best], offsets[best], gains, offsets)
+    return TrimResult(best, gains[best], offsets[best], gains, offsets, scales[best])
 
 
 def trim(tester, codes=TRIM_CODES, levels=None):

@@ -4,12 +4,13 @@
 """Parameters of the real-number model from the fixture runs of the benches,
 and the trim tester that runs the model.
 
-Each bank's residue is fitted as V(k+1) = G z + c3 z^3 + c with z = V(k) - D(k+1) VREF / 2,
-the held residue less the DAC step, over its recirculated residues: the DAC
-charge passes through the same amplifier as the held sample, so its step
-follows the gain (the residue bench's fit with a free DAC term reads the DAC
-weight of each bank beside it). The first residue of bank A, which follows the input sample,
-gives the input offset instead of a constant."""
+Each bank's residue is fitted as V(k+1) = G (V(k) - w D(k+1) VREF / 2) + c over
+its recirculated residues, the fit of the residue bench with a free DAC term:
+the DAC charge passes through the same amplifier as the held sample, so its
+step follows the gain, and w is 1 when it does so exactly. The fixture's six
+residues a bank at one code do not determine a curvature as well. The first
+residue of bank A, which follows the input sample, gives the input offset
+instead of a constant."""
 import json
 import os
 from dataclasses import fields, replace
@@ -20,8 +21,7 @@ from adc_trim.trim import Tester, TrimError, capture, read_captures, trim_captur
 from adc_trim import TRIM_CODES, RESET_CODE
 from . import spice
 from .model import ModelParams, convert_dc
-from .residue import (INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_columns, fit_slope, fixture_job,
-                      read_fixture)
+from .residue import INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_slope, fixture_job, read_fixture
 
 # A StrongARM's noise does not show in .noise, and ngspice's devices are silent
 # in transient, so the model takes an assumed input-referred noise for each
@@ -29,29 +29,16 @@ from .residue import (INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_
 COMPARATOR_NOISE_V = 1e-3
 
 
-def fit_cubic(z, y):
-    """Least-squares G, c3 and c of y = G z + c3 z^3 + c, and the rms residual (V)."""
-    z = np.asarray(z, dtype=float)
-    (gain, cubic, constant), residual = fit_columns(z, (z, z ** 3, np.ones_like(z)), y, 5, 0.2)
-    return gain, cubic, constant, residual
-
-
-def amplified(x, step):
-    """What the bank amplifies: the held residue less its DAC step, z = x - D VREF / 2."""
-    return np.asarray(x, dtype=float) - np.asarray(step, dtype=float) / 2
-
-
 def residue_params(conversions):
     """Residue fields of ModelParams from one code's conversions, and the worse fit residual (V)."""
     values, residual = {}, 0.0
     for bank in ("a", "b"):
         x, y, _, step = bank_pairs(conversions, bank)
-        gain, cubic, constant, rms = fit_cubic(amplified(x, step), y)
-        values.update({f"gain_{bank}": gain, f"cubic_{bank}": cubic, f"constant_{bank}_v": constant})
+        gain, dac_weight, constant, rms = fit_slope(x, y, step)
+        values.update({f"gain_{bank}": gain, f"dac_weight_{bank}": dac_weight, f"constant_{bank}_v": constant})
         residual = max(residual, rms)
     x, y, _, step = bank_pairs(conversions, "a", first=True)
-    z = amplified(x, step)
-    offset = -np.mean(y - values["gain_a"] * z - values["cubic_a"] * z ** 3) / values["gain_a"]
+    offset = -np.mean(y - values["gain_a"] * (x - values["dac_weight_a"] * step / 2)) / values["gain_a"]
     values["input_offset_v"] = float(offset)
     values["vref_v"] = float(np.mean([conversion.vref for conversion in conversions]))
     return values, residual

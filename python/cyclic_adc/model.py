@@ -24,6 +24,7 @@ VVP = os.path.join(ROOT, "build", "model", "model_bench.vvp")
 HEADER = "conversion sample_v dout"
 TABLE_SIZE = 64                  # points of the tracking table that the bench takes
 GAIN_RANGE = (1.5, 2.5)
+DAC_WEIGHT_RANGE = (0.75, 1.25)
 SEED_RANGE = (-2 ** 31, 2 ** 31 - 1)
 
 # Coherent sine of the benches: 491 cycles (a prime) in 1024 conversions at
@@ -45,8 +46,8 @@ class ModelError(ValueError):
 class ModelParams:
     gain_a: float = 2.0
     gain_b: float = 2.0
-    cubic_a: float = 0.0             # 1/V^2
-    cubic_b: float = 0.0
+    dac_weight_a: float = 1.0        # DAC step w G VREF / 2 of each bank, w = 1 when it follows the gain
+    dac_weight_b: float = 1.0
     constant_a_v: float = 0.0
     constant_b_v: float = 0.0
     input_offset_v: float = 0.0
@@ -81,6 +82,10 @@ class ModelParams:
         for name in ("gain_a", "gain_b"):
             if not GAIN_RANGE[0] <= getattr(self, name) <= GAIN_RANGE[1]:
                 raise ModelError(f"{name} = {getattr(self, name)} lies outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
+        for name in ("dac_weight_a", "dac_weight_b"):
+            if not DAC_WEIGHT_RANGE[0] <= getattr(self, name) <= DAC_WEIGHT_RANGE[1]:
+                raise ModelError(f"{name} = {getattr(self, name)} lies outside {DAC_WEIGHT_RANGE[0]} to "
+                                 f"{DAC_WEIGHT_RANGE[1]}")
         for name in ("comparator_noise_v", "sampled_noise_v", "residue_noise_v"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} = {getattr(self, name)} is negative")
@@ -108,7 +113,7 @@ def number(name, value):
     return value
 
 
-SCALARS = ("gain_a", "gain_b", "cubic_a", "cubic_b", "constant_a_v", "constant_b_v", "input_offset_v", "vref_v",
+SCALARS = ("gain_a", "gain_b", "dac_weight_a", "dac_weight_b", "constant_a_v", "constant_b_v", "input_offset_v", "vref_v",
            "th_hi_v", "th_lo_v", "comparator_noise_v", "sampled_noise_v", "residue_noise_v")
 
 

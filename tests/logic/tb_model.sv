@@ -47,7 +47,7 @@ module tb_model;
 
   adc_model #(.TABLE_SIZE(1)) analog (
     .clk, .levels, .dec_hi, .dec_lo, .sample_v, .samples,
-    .gain_a(2.0), .gain_b(2.0), .cubic_a(0.0), .cubic_b(0.0), .constant_a_v(0.0), .constant_b_v(0.0),
+    .gain_a(2.0), .gain_b(2.0), .dac_weight_a(1.0), .dac_weight_b(1.0), .constant_a_v(0.0), .constant_b_v(0.0),
     .input_offset_v(0.0), .vref_v(VREF_V), .th_hi_v(VREF_V / 4.0), .th_lo_v(-VREF_V / 4.0),
     .comparator_noise_v(0.0), .sampled_noise_v(0.0), .residue_noise_v(0.0), .seed(1),
     .tau_vin_v(no_table), .tau_ns(no_table), .tau_points(0)

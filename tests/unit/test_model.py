@@ -31,12 +31,11 @@ def reference_codes(params, vin, first_constant=False):
         decision = np.where(compared > params.th_hi_v, 1, np.where(compared > params.th_lo_v, 0, -1))
         decisions.append(decision)
         if stage % 2 == 1:
-            gain, cubic, constant = params.gain_a, params.cubic_a, params.constant_a_v
+            gain, dac, constant = params.gain_a, params.dac_weight_a, params.constant_a_v
         else:
-            gain, cubic, constant = params.gain_b, params.cubic_b, params.constant_b_v
+            gain, dac, constant = params.gain_b, params.dac_weight_b, params.constant_b_v
         constant = 0.0 if first else constant
-        z = residue - decision * params.vref_v / 2
-        residue = gain * z + cubic * z * z * z + constant
+        residue = gain * (residue - dac * decision * params.vref_v / 2) + constant
         first = False
     twice_sum = sum(decision * 2 ** (8 - stage) for stage, decision in enumerate(decisions, start=1))
     return np.clip((twice_sum + 256) // 2, 0, 255)
@@ -75,7 +74,7 @@ def test_planted_gain_in_each_bank(tmp_path):
 
 
 def test_every_term_of_the_residue(tmp_path):
-    params = ModelParams(gain_a=2.013, gain_b=1.991, cubic_a=-0.08, cubic_b=0.05, constant_a_v=0.011,
+    params = ModelParams(gain_a=2.013, gain_b=1.991, dac_weight_a=0.994, dac_weight_b=1.005, constant_a_v=0.011,
                          constant_b_v=-0.007, input_offset_v=0.0021, vref_v=0.503, th_hi_v=0.131, th_lo_v=-0.118)
     codes = convert_dc(params, LEVELS, tmp_path).codes
     assert np.array_equal(codes, reference_codes(params, LEVELS))
@@ -84,6 +83,9 @@ def test_every_term_of_the_residue(tmp_path):
     assert np.any(reference_codes(params, LEVELS, first_constant=True) != codes)
     swapped = ModelParams(**{**params.__dict__, "constant_a_v": params.constant_b_v,
                              "constant_b_v": params.constant_a_v})
+    assert np.any(reference_codes(swapped, LEVELS) != codes)
+    swapped = ModelParams(**{**params.__dict__, "dac_weight_a": params.dac_weight_b,
+                             "dac_weight_b": params.dac_weight_a})
     assert np.any(reference_codes(swapped, LEVELS) != codes)
 
 
@@ -162,7 +164,7 @@ def test_noise_scale(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("fields", [
-    dict(gain_a=2.6), dict(gain_b=1.4), dict(cubic_a=float("nan")), dict(th_hi_v=float("inf")),
+    dict(gain_a=2.6), dict(gain_b=1.4), dict(dac_weight_a=float("nan")), dict(dac_weight_b=1.3), dict(th_hi_v=float("inf")),
     dict(residue_noise_v=-1e-4), dict(th_hi_v=-0.2), dict(seed=1.5),
     dict(tau_vin_v=(0.0, 0.1), tau_s=(1e-9,)), dict(tau_vin_v=(0.1, 0.0), tau_s=(1e-9, 1e-9)),
     dict(tau_vin_v=(0.0, 0.1), tau_s=(1e-9, 0.0))])

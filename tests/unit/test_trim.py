@@ -62,10 +62,9 @@ def test_rising_slope_picks_mirror_code():
 def test_fit_recovers_gain_and_offset(gain, offset_v):
     levels = trim_levels()
     fitted_gain, fitted_offset, _ = fit_gain_offset(levels, convert(levels, gain=gain, offset=offset_v))
-    # The DAC step follows the gain, so a gain error moves a code by at most
-    # about (G / 2 - 1) VREF / 4, and a staircase 1/8 LSB apart resolves G
-    # only to a few 1e-4 (design notes, section 1.6).
-    assert abs(fitted_gain - gain) < 2e-4
+    # A gain error of 1e-4 moves a code edge by at most about 6 uV, which a
+    # staircase of 1/64 LSB (61 uV) reads only on average over the edges.
+    assert abs(fitted_gain - gain) < 1e-4
     assert abs(fitted_offset - offset_v) < 0.1 * LSB
 
 
@@ -141,8 +140,8 @@ def test_command_trims_planted_capture(error, tmp_path):
     assert f"trim_code = {planted}" in done.stdout
     result = json.loads(out.read_text())
     assert result["trim_code"] == planted != 8
-    assert abs(result["gain"] - tester.gain(planted)) < 5e-4
-    assert abs(result["gains"]["8"] - tester.gain(8)) < 5e-4
+    assert abs(result["gain"] - tester.gain(planted)) < 1e-4
+    assert abs(result["gains"]["8"] - tester.gain(8)) < 1e-4
 
 
 @pytest.mark.parametrize("case, message", [
