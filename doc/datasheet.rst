@@ -212,8 +212,10 @@ The logic adds the eight decisions and clamps the code::
 With a residue gain of 2 this gives DOUT = floor(128 VIN / VREF + 128.25), clamped, with an LSB of VREF / 128
 (3.906 mV). The decisions are redundant. Every residue stays within +/-VREF, and the later decisions correct the
 code, as long as each threshold lies within VREF/4 (125 mV) of its nominal place. The specification allows half
-of that, 62.5 mV. A residue gain error is not corrected. It scales the weight of every later decision and shows
-as DNL, so the gain is trimmed.
+of that, 62.5 mV. A residue gain error is not corrected. The DAC charge passes through the same closed loop as the
+held sample, so a bank of gain G forms rk = G (r(k-1) - Dk VREF / 2), and the DAC step follows the gain. The
+error scales the weight of every later decision and shows as DNL, so the gain is trimmed. The residue gain error
+is G / 2 - 1 with G each bank's slope, fitted with a free DAC term.
 
 7. Trim procedure
 =================
@@ -221,17 +223,20 @@ as DNL, so the gain is trimmed.
 The residue gain is trimmed once at the tester, at 1.2 V and 27 C, and the kept code is held on TRIM[3:0] at every
 supply and temperature. For each code the tester applies DC levels at VIN and writes one CSV row a conversion
 under the header ``trim_code,vin_v,dout``. The code lies in 0 to 15, the level within +/-0.6 V and DOUT in 0 to
-255, and every code needs at least 64 distinct levels, with two codes at least. The benches use a staircase of
-1/8 LSB over +/-0.49 V at all 16 codes. The trim package needs nothing of the bench harness:
+255, and every code needs at least 64 distinct levels in a uniform staircase, each converted the same number of
+times, with two codes at least. The benches use a staircase of 1/64 LSB over +/-0.49 V at all 16 codes. The trim
+package needs nothing of the bench harness:
 
 .. code-block:: text
 
     PYTHONPATH=python python3 -m adc_trim captures.csv --out result.json
 
-For each code the mid-scale offset is first taken from the mean code error. The residue gain G, one value for
-both banks, is then fitted by least squares of the code error against the transfer of section 6, searched within
-2 +/- 0.03, and the offset is refined beside it. G is fitted against a transfer whose DAC step stays at VREF, so
-gain_error_pct reads below the residue gain error. The code whose G lies nearest 2 is kept, the lower one on a tie.
+The residue transfer of section 6 is r' = G (r - D VREF / 2): the DAC step follows the gain, so a gain error moves
+each code edge by at most about (G / 2 - 1) VREF / 4, a tenth of an LSB at 0.3 %. For each code the trim reads
+every code edge, where DOUT passes from j - 1 to j, from the share of the staircase below j, and fits the edges by
+least squares to those of the transfer at a residue gain G, one value for both banks, shifted by the mid-scale
+offset and scaled by a free input scale, since the converter's own VREF sets its full scale. G is searched within
+2 +/- 0.03. The code whose G lies nearest 2 is kept, the lower one on a tie.
 The command prints trim_code, trim_gain and trim_offset_lsb and writes the result below. Missing, garbled or
 out-of-range captures, and a fit at the edge of the search span, end with a message and exit code 2, and no code
 is given.
@@ -243,6 +248,7 @@ trim_code                     kept code, 0 to 15
 gain, gain_error_pct          fitted G of the kept code, and G / 2 - 1 in %
 offset_v, offset_lsb          mid-scale offset of the kept code
 gains, offsets_v              G and offset of every code, keyed by the code as text
+input_scale                   full scale of the kept code against the nominal VREF
 ============================  ======================================================
 
 8. Typical characteristics

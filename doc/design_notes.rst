@@ -591,8 +591,37 @@ Trim fit between two minima
    from -0.028 % at code 3 to +0.079 % at code 4 and stays near +0.08 % up to code 7, where the tester's
    residues move by about 0.02 % a code. The squared code error against a single residue gain has two minima
    about 0.17 % apart (near 1.9995 and 2.0016), because the two banks' gains differ and the residues carry a
-   cubic term, and the least one changes sides between codes 3 and 4. The trim then picks a code up to about
-   0.1 % from the best. This is not fixed yet.
+   cubic term, and the least one changes sides between codes 3 and 4. The trim then picked a code up to about
+   0.1 % from the best. The squared code error is no longer the fit's measure (the note on code 3 below).
+
+Residue gain read below the slope
+   The trim's transfer, the residue bench's fit and the model formed each residue as G r - D VREF, with the DAC
+   step held at VREF. In this MDAC the DAC charge passes through the same closed loop as the held sample, so a
+   bank forms G (r - D VREF / 2) and the DAC step follows the gain. A fit that holds the step reads below each
+   bank's slope: on a clean transfer with planted errors of +0.4 and -0.4 % the trim read +0.149 and -0.125 %,
+   and the residue fit on the fixture's inputs of +/-0.475 V read +0.173 % for +0.4 %
+   (tests/unit/test_dac_step.py, before the change). The benches did not show it, because the model tester
+   formed its residues in the same way as the fits, so trim, model and fixture agreed with one another and not
+   with the circuit. The residue bench now fits each bank as V(k+1) = G V(k) - s D VREF + c with a free DAC term
+   and gives G, the slope, as the gain; the trim's transfer is G (r - D VREF / 2); the model forms
+   G (x - w D VREF / 2) + c with G, w and c from the residue bench's fit. In ``signoff sim residue --corner tt``
+   on commit 81136b9 (extracted core) the DAC weight w reads 0.9996 in both banks, and the memory term, which
+   had taken up part of the held step's misfit, reads +0.8 mV per volt where it read -3.1.
+
+Trim kept code 3 where the slope puts code 7
+   In the same run the trim on the model tester kept code 3, where the residue bench's slope reads -0.305 %, and
+   the slopes at codes 0, 8 and 15 put the best code near 7. With the DAC step following the gain, a gain error
+   moves a code edge by at most about (G / 2 - 1) VREF / 4, a quarter of the held step's effect, and three
+   causes added up. The fit of the squared code error on a 1/8 LSB staircase read clean transfers only to within
+   7e-4 in G over G = 1.985 to 2.015, because the error is an integer count with narrow minima. The converter's
+   VREF is 499.5 mV at tt, and its full scale, 0.1 % off the nominal, moved the fit by +0.12 %. The model's cubic
+   term, fitted to six residues a bank, read +0.135 per V^2 in bank A at code 3, where the whole converter's 24
+   residues a bank in ``signoff sim convert --corner tt`` on the same commit read -0.011, and it moved the
+   trim's reading by another 0.1 %. The trim now reads each code edge from the share of a 1/64 LSB staircase below
+   it and fits the edges to the transfer's with a free offset and input scale, which reads clean transfers within
+   1e-4 in G and an input scale of 1.001 back; the model has no cubic term. Refitted from that run's tester
+   waveforms, the trim reads -0.492, +0.079 and +0.592 % at codes 0, 8 and 15, where the residue bench reads
+   -0.487 / -0.512, +0.085 / +0.035 and +0.590 / +0.575 %, and keeps code 7.
 
 2. Corner crossings
 ===================

@@ -239,3 +239,29 @@ test or run that covers it.
      - The crossings were not run again with the longer reset window. The design note says plainly that the
        cause of the offset was not found.
      - Listed as pending (``crossings``).
+
+4. Review of the residue gain's measure
+=======================================
+
+Whole-converter runs on the extracted core, fitted per bank with a free DAC term, showed that the DAC step follows
+the residue gain. The table gives the two findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Trim, residue fit and model held the DAC step at VREF; +0.4 % read +0.149 %.
+     - blocking
+     - Step follows the gain in all three; trim fits code edges.
+     - ``tests/unit/test_dac_step.py``; residue, convert, model; ``make mismatch``.
+   * - H2
+     - Documents called the mismatch row and gain-error stretch met.
+     - major
+     - Corrected, then figures from the new runs.
+     - README, datasheet, pending.

@@ -80,6 +80,32 @@ def test_fit_rejects_garbled_codes():
         fit_gain_offset(levels, convert(levels, gain=2.2))
 
 
+def test_fit_needs_a_uniform_staircase_over_the_range():
+    levels = trim_levels(step_lsb=1 / 8)
+    codes = convert(levels)
+    with pytest.raises(TrimError, match="uniform staircase"):
+        fit_gain_offset(np.delete(levels, 500), np.delete(codes, 500))
+    with pytest.raises(TrimError, match="same number of times"):
+        fit_gain_offset(np.append(levels, levels[7]), np.append(codes, codes[7]))
+    with pytest.raises(TrimError, match="not an integer"):
+        fit_gain_offset(levels, codes + 0.5)
+    narrow = trim_levels(step_lsb=1 / 8, span_v=0.05)
+    with pytest.raises(TrimError, match="inner code edges"):
+        fit_gain_offset(narrow, convert(narrow))
+    # every level converted twice reads as once
+    twice = fit_gain_offset(np.repeat(levels, 2), np.repeat(convert(levels, gain=2.004), 2))
+    once = fit_gain_offset(levels, convert(levels, gain=2.004))
+    assert twice == pytest.approx(once, abs=1e-12)
+
+
+@pytest.mark.parametrize("scale", [1.002, 0.998])
+def test_fit_reads_the_input_scale(scale):
+    levels = trim_levels()
+    gain, _, found = fit_gain_offset(levels, convert(scale * levels, gain=1.997))
+    assert found == pytest.approx(scale, abs=5e-5)
+    assert gain == pytest.approx(1.997, abs=1.5e-4)
+
+
 @pytest.mark.parametrize("order", [(5, 9), (9, 5)])
 def test_tie_keeps_lower_code(order):
     levels = trim_levels(step_lsb=1)

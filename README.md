@@ -130,9 +130,12 @@ Every closing waits for rst_b to have risen at the reset gates, through one shor
 on VO while the reset still conducts. The logic changes its levels at the falling edge, and phasegen latches them
 only between the opening and the closing of the next edge.
 
-The trim applies DC levels at VIN for each code, fits the residue gain and the mid-scale offset by least squares
-against the converter's transfer, and keeps the code whose gain lies nearest 2. G is fitted against a transfer
-whose DAC step stays at VREF, so gain_error_pct reads below the residue gain error. The production tester writes one
+The trim applies a fine staircase of DC levels at VIN for each code, fits the residue gain and the mid-scale
+offset by least squares against the converter's transfer, and keeps the code whose gain lies nearest 2. The
+transfer is r' = G (r - D VREF / 2): the DAC charge passes through the same closed loop as the held sample, so the
+DAC step follows the gain, and a gain error moves each code edge by at most about (G / 2 - 1) VREF / 4. The fit
+therefore reads every code edge from the share of the staircase below it and fits the edges to the transfer's,
+with a free offset and a free input scale, since the converter's own VREF sets its full scale. The production tester writes one
 CSV row a conversion under the header `trim_code,vin_v,dout` (code 0 to 15, level within +/-0.6 V, DOUT 0 to 255),
 with at least 64 levels at each of two or more codes. The trim package python/adc_trim needs nothing of the bench
 harness and reads these captures:
@@ -141,8 +144,9 @@ harness and reads these captures:
 
 Missing, garbled or out-of-range captures end with an error and exit code 2, never with a code. In the benches the
 tester is the real-number model (section 5) with each bank's residue fitted on the macro fixture at codes 0, 8 and
-15 at the corner's process, 1.2 V and 27 C and interpolated between, nominal thresholds and no noise. The benches
-write its captures into their run folder and the trim reads them back as the command does.
+15 at the corner's process, 1.2 V and 27 C and interpolated between, nominal thresholds and no noise, converting a
+staircase of 1/64 LSB over +/-0.49 V. The benches write its captures into their run folder and the trim reads them
+back as the command does.
 
 ## 5. Real-number model
 
@@ -152,9 +156,12 @@ that ends, and in that order
 
     V(0) = vtrack(t_s) - Vos + n_s,        dvtrack/dt = (VIN - vtrack) / tau(vtrack),
     D    = +1 if u > Vth,hi + n_c,  -1 if u < Vth,lo + n_c,  else 0,   u = VIN or VO,
-    VO   = G x + c3 x^3 + c - D VREF + n_r,
+    VO   = G (x - w D VREF / 2) + c + n_r,
 
-with x the held sample of the bank that amplifies (G, c3 and c of bank A or B, and no c on bank A's first residue)
+with x the held sample of the bank that amplifies (G, w and c of bank A or B, and no c on bank A's first residue).
+The DAC charge passes through the same closed loop as x, so the DAC step follows the gain, and its weight w is 1
+when it does so exactly. G, w and c are the residue bench's fit with a free DAC term; the fixture's six residues a
+bank at a code do not determine a curvature as well, so the model has none
 and VO = 0 in reset. The noise terms come from one seeded generator. The model bench takes every parameter from
 block runs of its own at the corner: each bank's residue fit at the trimmed code on the macro fixture, both
 comparator thresholds from the comparator fixture, tau against VIN from the tracking fixture, and n_s and n_r
