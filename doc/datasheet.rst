@@ -89,60 +89,58 @@ ff_hot     ff       1.32 V  125 C        best case
 =========  =======  ======  ===========  =====================
 
 The converter rows are given below, one row a figure with the corners in columns. Typ is the tt column, and Min
-and Max are taken over the corners. The run 63b7143 is the whole run of ``.ci/run`` on a clean clone of commit
-63b7143, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core. The run d8cbf5c is ``make
-mismatch`` on commit d8cbf5c, whose reset window was half as long as the present one, and the run mm63b71 is
-``make mismatch`` on commit 63b7143. The source "extracted" is
+and Max are taken over the corners. The run dabd79c is the whole run of ``.ci/run`` on a clean clone of commit
+dabd79c, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core, and the run mme893f is ``make
+mismatch`` on commit e893f5e. The source "extracted" is
 a transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
 transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model"
 is the real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
-The residue gain rows come from a fit that holds the DAC step at VREF, which reads below each bank's slope.
+Each residue gain is the bank's slope, fitted with a free DAC term, and the error is the worse bank's.
 
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
-Residue gain error after trim (%)             max 0.4   0.0592  0.0488         0.1069  0.0488  0.1069  extracted     63b7143
-Same, worst of 6 mismatch samples (%)         max 0.4   0.1599  0.1373         0.2892  0.1373  0.2892  extracted     mm63b71
-Residue gain error before trim, code 8 (%)    reported  0.0470  0.1867         0.0256  0.0256  0.1867  extracted     63b7143
-Converter against fixture, gain (%)           max 0.1   0.1160  0.1211 missed  0.1428  0.1160  0.1428  extracted     63b7143
-Trim code kept                                --        3       1              4       1       4       model tester  63b7143
-Reset release ahead of step-5 closings (ns)   min 0.3   0.800   0.986          0.596   0.596   0.986   extracted     63b7143
-Phase margin, active-feedback loop (deg)      min 55    70.92   67.27          68.74   67.27   70.92   extracted     63b7143
-Phase margin, A2 loop (deg)                   min 45    92.31   91.82          89.66   89.66   92.31   extracted     63b7143
-Phase margin, CM loops (deg)                  min 45    86.01   88.81          88.26   86.01   88.81   extracted     63b7143
-Phase margin, core alone with its load (deg)  min 55    72.75   73.83          71.19   71.19   73.83   extracted     63b7143
-Eight DC inputs after power-up, code 8 (LSB)  max 1     0       --             --      0       0       extracted     63b7143
-Eight DC inputs after trim (LSB)              max 1     0       0              0       0       0       extracted     63b7143
-Model against transistors, DC inputs (LSB)    max 1     0       0              0       0       0       model         63b7143
-DNL, ramp histogram (LSB)                     max 0.5   0.203   0.200          0.205   0.200   0.205   model         63b7143
-INL, ramp histogram (LSB)                     --        0.414   0.128          0.537   0.128   0.537   model         63b7143
-Missing codes                                 max 0     0       0              0       0       0       model         63b7143
-SNDR, 479.5 kHz at -0.5 dBFS (dB)             min 46    48.82   48.47          48.32   48.32   48.82   model         63b7143
-THD, same input (dB)                          --        -59.9   -57.1          -57.8   -59.9   -57.1   model         63b7143
-Input tracking time constant, bank A (ns)     max 5     0.596   4.705          0.257   0.257   4.705   schematic     63b7143
-SNDR with the measured tracking alone (dB)    min 46    49.35   48.84          49.37   48.84   49.37   model         63b7143
-Supply power with comparators and logic (mW)  max 1.2   0.914   --             --      0.914   0.914   extracted     63b7143
-Noise at 125 C, .noise estimate (uV rms)      max 500   415.8   405.3          454.6   405.3   454.6   extracted     63b7143
-Comparator threshold error (mV)               max 62.5  3.01    3.00           2.70    2.70    3.01    schematic     63b7143
-Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             --      21.0    21.0    schematic     63b7143
-Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     63b7143
+Residue gain error after trim (%)             max 0.4   0.0318  0.3025         0.1264  0.0318  0.3025  extracted     dabd79c
+Same, worst of 6 mismatch samples (%)         max 0.4   0.1109  0.3233         0.2582  0.1109  0.3233  extracted     mme893f
+Residue gain error before trim, code 8 (%)    reported  0.0846  0.4294         0.1264  0.0846  0.4294  extracted     dabd79c
+Converter against fixture, gain (%)           max 0.1   0.0379  0.1423 missed  0.0362  0.0362  0.1423  extracted     dabd79c
+Trim code kept                                --        7       6              8       6       8       model tester  dabd79c
+Reset release ahead of step-5 closings (ns)   min 0.3   0.800   0.986          0.596   0.596   0.986   extracted     dabd79c
+Phase margin, active-feedback loop (deg)      min 55    70.92   67.27          68.74   67.27   70.92   extracted     dabd79c
+Phase margin, A2 loop (deg)                   min 45    92.31   91.82          89.66   89.66   92.31   extracted     dabd79c
+Phase margin, CM loops (deg)                  min 45    86.01   88.81          88.26   86.01   88.81   extracted     dabd79c
+Phase margin, core alone with its load (deg)  min 55    72.75   73.83          71.19   71.19   73.83   extracted     dabd79c
+Eight DC inputs after power-up, code 8 (LSB)  max 1     0       --             --      0       0       extracted     dabd79c
+Eight DC inputs after trim (LSB)              max 1     0       0              0       0       0       extracted     dabd79c
+Model against transistors, DC inputs (LSB)    max 1     0       0              0       0       0       model         dabd79c
+DNL, ramp histogram (LSB)                     max 0.5   0.200   0.141          0.201   0.141   0.201   model         dabd79c
+INL, ramp histogram (LSB)                     --        0.169   0.341          0.194   0.169   0.341   model         dabd79c
+Missing codes                                 max 0     0       0              0       0       0       model         dabd79c
+SNDR, 479.5 kHz at -0.5 dBFS (dB)             min 46    49.07   48.24          48.59   48.24   49.07   model         dabd79c
+THD, same input (dB)                          --        -71.9   -56.2          -67.8   -71.9   -56.2   model         dabd79c
+Input tracking time constant, bank A (ns)     max 5     0.596   4.705          0.257   0.257   4.705   schematic     dabd79c
+SNDR with the measured tracking alone (dB)    min 46    49.35   48.84          49.37   48.84   49.37   model         dabd79c
+Supply power with comparators and logic (mW)  max 1.2   0.914   --             --      0.914   0.914   extracted     dabd79c
+Noise at 125 C, .noise estimate (uV rms)      max 500   415.8   405.3          454.6   405.3   454.6   extracted     dabd79c
+Comparator threshold error (mV)               max 62.5  3.01    3.00           2.70    2.70    3.01    schematic     dabd79c
+Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             --      21.0    21.0    schematic     dabd79c
+Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     dabd79c
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is met at every corner with a reset window twice the first cut's. The run
-mm63b71 reads every mismatch sample within the limit, where the run d8cbf5c, with the shorter window, missed it on
-four of six ss_cold samples, but both come from a fit that holds the DAC step at VREF. With the residue gain taken
-as each bank's slope, the row fails at ss_cold on a mismatch sample, at one of the codes that the trim keeps under
-tester noise. CI does not run the samples because the 18 runs, each trimming again, do not fit its time. The whole converter's own residues read up to 0.143 % above the fixture's in bank A, against the
-0.1 % of the project's own row. The specification judges the power-up and power rows at tt only. The
+The residue gain error after trim is met at every corner, and on all 18 mismatch samples in the run mme893f, on
+trim codes 3 to 11. CI does not run the samples because the 18 runs, each trimming again, do not fit its time.
+The whole converter's own residues read 0.142 % below the fixture's in bank A at ss_cold, against the 0.1 % of
+the project's own row, and within 0.04 % at tt and ff_hot. The specification judges the power-up and power rows at tt only. The
 comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase
 margins are the worst over trim codes 0, 8 and 15, over which each margin must be monotonic, and the core alone
 also reads 73.52 deg at ss, 1.32 V, -40 C. The noise row is an estimate from .noise with the sampled kT/C added,
 at 125 C at each process and supply. The model takes that estimate at the corner's own temperature, and an
 assumed comparator noise of 1 mV rms.
 
-The SNDR stretch goal of 48 dB is met at every corner, and the gain-error stretch goal is not shown met.
+The SNDR stretch goal of 48 dB is met at every corner. The gain-error stretch goal of 0.15 % is met at tt and
+ff_hot and missed at ss_cold (0.3025 %).
 
-The digital and layout rows have no corners. They are given below from the run 63b7143.
+The digital and layout rows have no corners. They are given below from the run dabd79c.
 
 ==================================================  =========  =======================  ====================
 Parameter                                           Limit      Figure                   Source
@@ -254,7 +252,7 @@ input_scale                   full scale of the kept code against the nominal VR
 8. Typical characteristics
 ==========================
 
-``make plots`` draws the curves below from the last whole run, here the run 63b7143.
+``make plots`` draws the curves below from the last whole run, here the run dabd79c.
 
 Each bank's residue transfer at tt and its deviation from a straight line are shown below (the model bench's
 fixture at the trimmed code, extracted core).
@@ -270,8 +268,7 @@ The output spectrum at the corner with the worst SNDR is shown below (model).
 .. image:: img/spectrum.png
 
 The fitted residue gain error of every trim code at tt, as the trim reads it from DOUT of the model tester, is
-shown below. It steps between codes 3 and 4 because the squared code error against one residue gain has two
-minima there (design notes, section 1.6).
+shown below.
 
 .. image:: img/trim_tt.png
 

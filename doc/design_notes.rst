@@ -558,6 +558,18 @@ Converter and fixture banks trading places at ss_cold
    0.18 % higher than the fixture in bank A at every corner, against a target of 0.1 %, and every input still
    converts exactly. The cause of that bank A difference is not traced yet.
 
+Converter against fixture, second attempt: the slope fit
+   Part of that difference was the fit. Both fits held the DAC step at VREF, and the converter's eight inputs and
+   the fixture's two place their residues differently against the decisions, so the held step's misfit read as
+   different gains. With each bank's slope fitted with a free DAC term (section 1.6), ``signoff sim convert`` at
+   each corner on commit e893f5e reads the difference as 0.0379 % at tt and 0.0362 % at ff_hot, within the 0.1 %
+   of the project's own row, but 0.1423 % at ss_cold, where the converter reads +0.160 / +0.198 % and the fixture
+   +0.303 / +0.103 % for banks A / B at code 6. There a residue keeps a part of the one before (fixture fit
+   residual 181 uV, converter 172 uV), and the fixture's six residues a bank, from two inputs, take that part
+   into the slope differently from the converter's 24. A fit with the memory term as a fourth term would leave
+   the fixture's odd residues no degree of freedom. More fixture inputs would cost CPU time that CI does not
+   have, so the row stays open at ss_cold.
+
 1.6 Real-number model and its benches
 -------------------------------------
 Model input as a sampled net
@@ -592,7 +604,8 @@ Trim fit between two minima
    residues move by about 0.02 % a code. The squared code error against a single residue gain has two minima
    about 0.17 % apart (near 1.9995 and 2.0016), because the two banks' gains differ and the residues carry a
    cubic term, and the least one changes sides between codes 3 and 4. The trim then picked a code up to about
-   0.1 % from the best. The squared code error is no longer the fit's measure (the note on code 3 below).
+   0.1 % from the best. The squared code error is no longer the fit's measure (note 'Trim kept code 3 where
+   the slope puts code 7' below).
 
 Residue gain read below the slope
    The trim's transfer, the residue bench's fit and the model formed each residue as G r - D VREF, with the DAC
@@ -887,3 +900,59 @@ for tt sample 1 it reads -0.019 % at code 0 where the residue fit reads -0.136 %
 unevenly between codes (section 1.6), so it takes code 0 although a higher code would land nearer a gain of 2.
 A finer or longer set of tester levels, or a fit over more of the transfer, is the next step. Until the trim
 keeps every sample on codes 1 to 14, trim_span_mismatch stays open.
+
+The two runs above used the fit that held the DAC step at VREF, which reads below each bank's slope, and the trim
+that read DOUT against the same transfer. ``make mismatch`` ran again on commit e893f5e, with each bank's gain
+taken as its slope with a free DAC term and the trim fitting code edges with a free input scale (section 1.6), in
+54 minutes on 8 cores beside three convert runs and a model run. A sample took 10 to 14 CPU-minutes. The span is
+now the tester's slope at codes 0 and 15, worse bank with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt code, error %, span %
+     - ss_cold code, error %, span %
+     - ff_hot code, error %, span %
+   * - nominal
+     - 7, 0.0318
+     - 6, 0.3025
+     - 8, 0.1264
+   * - 1
+     - 7, 0.0559, -0.523 to +0.603
+     - 5, 0.0914, -0.378 to +0.596
+     - 8, 0.1553, -0.684 to +0.614
+   * - 2
+     - 10, 0.0574, -0.699 to +0.457
+     - 9, 0.1937, -0.540 to +0.458
+     - 11, 0.0229, -0.867 to +0.457
+   * - 3
+     - 7, 0.0485, -0.471 to +0.619
+     - 5, 0.0543, -0.317 to +0.618
+     - 8, 0.1313, -0.638 to +0.618
+   * - 4
+     - 7, 0.0553, -0.521 to +0.605
+     - 5, 0.1008, -0.371 to +0.604
+     - 8, 0.1536, -0.686 to +0.605
+   * - 5
+     - 8, 0.1109, -0.513 to +0.684
+     - 7, 0.3233, -0.364 to +0.684
+     - 9, 0.0308, -0.688 to +0.683
+   * - 6
+     - 5, 0.0786, -0.427 to +0.724
+     - 3, 0.2040, -0.264 to +0.725
+     - 6, 0.2582, -0.606 to +0.716
+
+Every sample reads within 0.4 %: tt 0.0485 to 0.1109 %, ss_cold 0.0543 to 0.3233 % and ff_hot 0.0229 to 0.2582 %,
+and every code lies from 3 to 11. The tester spans are about -0.5 to +0.6 % at tt, so the codes step by about
+0.07 % each. The errors after trim at ss_cold are mostly the drift from the trim condition: the nominal ss die
+keeps code 6, where its slope is near 0 at 1.2 V and 27 C and +0.3025 % at 1.08 V and -40 C.
+
+Against the trim before these changes, measured as the slope: the codes that trim kept in the CI run on commit
+63b7143 (3, 1 and 4 at tt, ss_cold and ff_hot) read 0.3051 % at tt (``signoff sim residue --corner tt`` on
+commit 81136b9), 0.1832 % at ss_cold and 0.4632 % at ff_hot (fixture runs of those codes at the corners, on the
+netlists of the ``make mismatch`` run above, outside the benches). The new trim reads 0.0318, 0.3025 and
+0.1264 %. So ss_cold reads 0.12 % higher than with the earlier trim, while tt and ff_hot read lower and ff_hot
+no longer exceeds 0.4 %. The earlier trim read the gain about 0.25 % high (section 1.6), which kept a low code; at
+ss_cold that offset the drift of about +0.3 % from the trim condition, and at ff_hot it added to a drift the
+other way. The mismatch samples were not compared code by code with the earlier trim.

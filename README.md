@@ -35,11 +35,11 @@ The signal path and the control are shown below.
 ## 2. Results
 
 The table gives each row of the specification with its figures from the clean-clone run of `.ci/run` on commit
-63b7143, which took 85.6 minutes on 8 cores and ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the
+dabd79c, which took 51.3 minutes on 8 cores and ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the
 core. The transistor figures come from simulations in which the amplifier core is the netlist extracted from its
 drawn layout (with each transistor's fingers merged) and the other blocks are schematics with estimated wire
-loads. The model figures come from the real-number model with that corner's block parameters. The residue gain
-rows come from a fit that holds the DAC step at VREF, which reads below each bank's slope.
+loads. The model figures come from the real-number model with that corner's block parameters. Each residue gain
+is the bank's slope, fitted with a free DAC term, and the error is the worse bank's.
 `signoff run signoff/adc.toml --release` was run once, on commit e2168ca before the longer reset window, and
 ended SIGNOFF FAIL: its residue bench at ss_cold ran out of its 90 minutes while up to 16 ngspice runs shared 8
 cores, and the model bench's fixture read 0.4032 % there. It was not run again on this build, whose rows in
@@ -47,21 +47,21 @@ cores, and the model bench's fixture read 0.4032 % there. It was not run again o
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Residue gain error after trim | at most 0.4 % | 0.1069 % (bank B, trim code 4); tt 0.0592 % at code 3, ss_cold 0.0488 % at code 1 | ff_hot | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); fails at ss_cold on a mismatch sample, at one of the codes that the trim keeps under tester noise, with the residue gain taken as each bank's slope; `make mismatch` on 63b7143, from the fit that holds the DAC step at VREF: 0.2892 % at ff_hot sample 5 (tt 0.1599, ss_cold 0.1373 worst) | ff_hot | residue | extracted core, pending |
-| Residue gain error before trim (reported) | none | 0.1867 % at ss_cold, 0.0470 % at tt, 0.0256 % at ff_hot (code 8); codes 0 and 15 read -0.117 and +0.203 % at tt | | residue | extracted core |
-| Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1428 %, missed (bank A); tt 0.1160, ss_cold 0.1211 | ff_hot | convert | extracted core, pending |
+| Residue gain error after trim | at most 0.4 % | 0.3025 % (bank A, trim code 6); tt 0.0318 % at code 7, ff_hot 0.1264 % at code 8 | ss_cold | residue | extracted core |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on e893f5e: 0.3233 % at ss_cold sample 5 (tt 0.1109, ff_hot 0.2582 worst), every sample met, codes 3 to 11 | ss_cold | residue | extracted core, pending |
+| Residue gain error before trim (reported) | none | 0.4294 % at ss_cold, 0.0846 % at tt, 0.1264 % at ff_hot (code 8); codes 0 and 15 read -0.512 and +0.590 % at tt | | residue | extracted core |
+| Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1423 %, missed (bank A); tt 0.0379, ff_hot 0.0362 | ss_cold | convert | extracted core, pending |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
 | Phase margin, active-feedback loop | at least 55 deg | 67.27 deg at ss_cold, code 15 (tt 70.92, ff_hot 68.74; margins fall monotonically from code 0 to 15) | | loop | extracted core |
 | Phase margin, A2 loop | at least 45 deg | 89.66 deg at ff_hot (tt 92.31, ss_cold 91.82) | | loop | extracted core |
 | Phase margin, CM loops | at least 45 deg | 86.01 deg at tt (ss_cold 88.81, ff_hot 88.26) | | loop | extracted core |
 | Phase margin, core alone with its load (core.toml) | at least 55 deg | 71.19 deg at ff_hot (tt 72.75, ss_cold 73.83), 73.52 deg at ss, 1.32 V, -40 C (own row) | | core_loop | extracted core |
 | Eight DC inputs after power-up, reset code | at most 1 LSB | 0 LSB (codes 13, 46, 79, 112, 145, 178, 211, 243) | tt | power_up | extracted core |
-| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 3, 1 and 4 at tt, ss_cold and ff_hot) | | convert | extracted core |
+| Eight DC inputs after trim, offset removed | at most 1 LSB | 0 LSB at every corner (trim codes 7, 6 and 8 at tt, ss_cold and ff_hot) | | convert | extracted core |
 | Model against transistors on the eight DC inputs | at most 1 LSB | 0 LSB at every corner | | convert | model and extracted core |
-| DNL, ramp histogram | at most 0.5 LSB | 0.2045 LSB (tt 0.2034, ss_cold 0.2003), INL 0.537 LSB | ff_hot | model | model |
+| DNL, ramp histogram | at most 0.5 LSB | 0.2010 LSB (tt 0.2000, ss_cold 0.1409), INL 0.341 LSB at ss_cold | ff_hot | model | model |
 | Missing codes | 0 | 0 at every corner | | model | model |
-| SNDR at 479.5 kHz, -0.5 dBFS | at least 46 dB (48 stretch) | 48.32 dB (tt 48.82, ss_cold 48.47), THD -57.8 dB, ENOB 7.73 | ff_hot | model | model |
+| SNDR at 479.5 kHz, -0.5 dBFS | at least 46 dB (48 stretch) | 48.24 dB (tt 49.07, ff_hot 48.59), THD -56.2 dB, ENOB 7.72 | ss_cold | model | model |
 | Input tracking time constant over the full swing (own row) | at most 5 ns | 4.705 ns at VIN = 0 (tt 0.596, ff_hot 0.257) | ss_cold | tracking | schematic |
 | SNDR with the measured tracking alone (own row) | at least 46 dB | 48.84 dB (tt 49.35, ff_hot 49.37) | ss_cold | tracking | model |
 | Supply power, comparators and logic included | at most 1.2 mW | 0.914 mW (analog 0.894, logic 0.020) | tt | power_up | extracted core, logic from OpenSTA |
@@ -76,24 +76,23 @@ All four planted faults were caught in that run: fault_circuit_model reads a tra
 logic_low_polarity 42235 logic bench failures, and fault_layout and fault_circuit_loop fail the core's LVS and
 core_loop (34.93 deg at ss_cold).
 
-The gain error after trim was worst at ss_cold, where the code held from 1.2 V and 27 C meets 1.08 V and -40 C.
-There the differential reset shorts across A1's and A2's inputs, transmission gates at mid-rail, grow to 27 and
-3.3 kohm, and a reset window that ended about 8.5 ns after the edge left part of each residue for the next one.
-That read as +0.44 % of residue gain, and 0.4302 % after trim. The reset window is now twice as long, so the
-drift from the trim condition to ss_cold is about +0.12 % at code 8, and ss_cold reads 0.0488 % after trim (design
-notes, section 1.5). The residue bench prints the fit's coefficient on the residue before the last (memory):
--3.4, -3.1 and -4.8 mV per volt at ss_cold, tt and ff_hot. `make mismatch` on the same commit, outside CI
-(section 7), reads 0.028 to 0.137 % at ss_cold, where four of six missed before, but those figures come from a
-fit that holds the DAC step at VREF. With the residue gain taken as each bank's slope, the row fails at ss_cold on
-a mismatch sample, at one of the codes that the trim keeps under tester noise. The trim puts eight samples on code
-0, because its fit from DOUT misreads the gain by up to about 0.1 % (design notes, section 3).
+The gain error after trim is worst at ss_cold, where the code held from 1.2 V and 27 C meets 1.08 V and -40 C. The
+trim reads each code's gain from DOUT against the transfer r' = G (r - D VREF / 2), with a free offset and input
+scale (section 4), and keeps the code nearest a gain of 2 at 1.2 V and 27 C: code 6 on the ss die, whose slope
+then drifts to +0.3025 % at 1.08 V and -40 C. The reset window is twice the first cut's, and the residue bench
+prints the fit's coefficient on the residue before the last (memory): +1.02, +0.42 and +0.71 mV per volt at
+ss_cold, tt and ff_hot. The codes that the earlier trim kept (3, 1 and 4), which read the gain about 0.25 % high,
+read 0.3051, 0.1832 and 0.4632 % as the slope, so the present trim is 0.12 % worse at ss_cold and better at tt and
+ff_hot (design notes, section 3). `make mismatch` on commit e893f5e, outside CI (section 7), reads every sample
+within 0.4 %, the worst 0.3233 % at ss_cold, and keeps every sample on codes 3 to 11.
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
 varies by 1.8 % over VO = +/-0.5 V at tt, 1.5 % at ff_hot and 1.9 % at ss_cold, with VO - VX up to 48 mV. The
-convert bench's fit of the converter's own residues reads higher than the fixture in bank A by 0.116 % at tt,
-0.121 % at ss_cold and 0.143 % at ff_hot (bank B 0.031, 0.027 and 0.060 %), so the fixture still understates the
-converter by more than the 0.1 % of its own row. Every input still converts exactly. The datasheet shows the
+convert bench's fit of the converter's own residues differs from the fixture's by 0.038 % at tt and 0.036 % at
+ff_hot, but by 0.142 % at ss_cold (bank A, the converter reading +0.160 % where the fixture reads +0.303 %), where a
+residue keeps a part of the one before and the fixture's two inputs do not stand for the converter's residue
+sequence. Every input still converts exactly. The datasheet shows the
 curves of this run (`make plots`).
 
 ## 3. Pins
@@ -201,32 +200,35 @@ Every bench that feeds a row runs the analog macro itself as its fixture: the bi
 transistor phasegen on CLK, both capacitor banks, the mux, the comparators and the ladder. Only the phase levels
 come from bench sources, and in power_up and convert the logic runs in d_cosim. IREF reaches the macro over 1 pF
 of pin and line capacitance in every bench. The table below gives the CPU time of each run as the benches
-printed it (cpu_s) in the clean-clone CI run on commit 63b7143, which took 85.6 minutes on 8 cores with
+printed it (cpu_s) in the clean-clone CI run on commit dabd79c, which took 51.3 minutes on 8 cores with
 core.toml beside it.
 
 | Bench | Runs | CPU per run | What one run simulates |
 |---|---|---|---|
-| residue | 3 corners (mismatch samples stop, see pending) | 32 min at tt, 53 min at ff_hot, 57 min at ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
-| convert | 3 | 57 to 61 min | the same trim, the comparator thresholds, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them, then the model on the same inputs |
-| model | 3 | 35 to 40 min | the same trim, the held code, the comparator, tracking and noise fixtures, then the model's ramp and sine |
-| loop | 3 | 15 to 16 min | steady states at codes 0, 8 and 15, .ac, and a slow sweep |
-| power_up | 1 | 30 min | eight DC inputs on two converters from a 1 us supply ramp |
-| noise | 3 (at 125 C) | 4 to 5 min | a steady state and .noise |
-| comparator | 3 corners and 6 tt samples | 3.4 to 5 min | input staircases through the mux on both comparators |
-| tracking | 3, and 3 more under fault_circuit_model | 2.4 to 3.2 min | nine VIN steps on bank A's input tracking, then the model's sine |
+| residue | 3 corners (mismatch samples stop, see pending) | 14 min at tt, 20 min at ff_hot, 26 min at ss_cold | trim codes 0, 8, 15 with two conversions each at 1.2 V, 27 C, the same at the corner, then the held code |
+| convert | 3 | 31 to 34 min | the same trim, the comparator thresholds, eight DC inputs on two converters after a 200 ns supply ramp, the held code beside them, then the model on the same inputs |
+| model | 3 | 21 to 23 min | the same trim, the held code, the comparator, tracking and noise fixtures, then the model's ramp and sine |
+| loop | 3 | 6 min | steady states at codes 0, 8 and 15, .ac, and a slow sweep |
+| power_up | 1 | 15 min | eight DC inputs on two converters from a 1 us supply ramp |
+| noise | 3 (at 125 C) | 2.2 to 2.5 min | a steady state and .noise |
+| comparator | 3 corners and 6 tt samples | 1.6 to 2.8 min | input staircases through the mux on both comparators |
+| tracking | 3, and 3 more under fault_circuit_model | 1.5 to 2.1 min | nine VIN steps on bank A's input tracking, then the model's sine |
 | core_loop (core.toml) | 4, and 3 more under fault_circuit_loop | under 1 min | the macro to a steady amplify phase, then .ac of the core |
 | flow | 1 | 3 min (wall) | synthesis, place and route of the logic |
 
-The converter's sign-off took 575 CPU-minutes in all (`make cpu-times`), and the whole CI run 593. That is twice
-CI's aim on 8 cores, and a machine with 2 cores, on which CI's 120 minutes hold about 200 CPU-minutes, could not
-run it. The macro fixture costs about 150 to 200 CPU-s per simulated microsecond when eight runs share the
-machine. Every ngspice run of the benches waits for one of the machine's slots, one a core, held by a lock file
-for as long as the run lives (`cyclic_adc.spice`). The fixture runs with a 0.5 ns step ceiling, because with the
-longer reset window a 2 ns ceiling stopped every tester run on a timestep too small at node vcm. Every run that
-stops is repeated once at a tighter setting (reltol 5e-5 for the fixtures and core_loop, reltol 1e-4 with a
-0.5 ns ceiling for the converter runs, a 0.5 ns ceiling for the comparator), and the converter benches print how
-many runs were repeated (none in that run). The 18 residue mismatch samples, at 18 to 27 CPU-minutes each on
-this machine, run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
+The converter's sign-off took 295 CPU-minutes in all (`make cpu-times`: convert 99, model 67, residue 60, loop
+18, comparator 18, power_up 15, tracking 10.5, noise 7), and core.toml 4.5. That is about half the CPU time of
+the CI run on commit 63b7143 (575 CPU-minutes), in the benches whose circuits and decks did not change as well
+as in the others; the cause was not traced. It is still above CI's aim of 30 minutes on 8 cores, and a machine
+with 2 cores, on which CI's 120 minutes hold about 200 CPU-minutes, could not run it. Each trim converts a
+staircase of 1/64 LSB at 16 codes on the model, about a minute of CPU. Every ngspice run of the benches waits for
+one of the machine's slots, one a core, held by a lock file for as long as the run lives (`cyclic_adc.spice`).
+The fixture runs with a 0.5 ns step ceiling, because with the longer reset window a 2 ns ceiling stopped every
+tester run on a timestep too small at node vcm. Every run that stops is repeated once at a tighter setting
+(reltol 5e-5 for the fixtures and core_loop, reltol 1e-4 with a 0.5 ns ceiling for the converter runs, a 0.5 ns
+ceiling for the comparator), and the converter benches print how many runs were repeated (none in that run). The
+18 residue mismatch samples, at 10 to 14 CPU-minutes each on this machine in the `make mismatch` run on commit
+e893f5e, run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
 wall-clock limit of its own; sign-off's minutes for each bench bound it.
 
 The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
