@@ -634,7 +634,10 @@ Trim kept code 3 where the slope puts code 7
    it and fits the edges to the transfer's with a free offset and input scale, which reads clean transfers within
    1e-4 in G and an input scale of 1.001 back; the model has no cubic term. Refitted from that run's tester
    waveforms, the trim reads -0.492, +0.079 and +0.592 % at codes 0, 8 and 15, where the residue bench reads
-   -0.487 / -0.512, +0.085 / +0.035 and +0.590 / +0.575 %, and keeps code 7.
+   -0.487 / -0.512, +0.085 / +0.035 and +0.590 / +0.575 %, and keeps code 7. With 0.45 mV rms of noise added to
+   each sample of the model tester (six seeds, fitted from the tester runs of the CI run on commit dabd79c, outside
+   the benches), the trim keeps code 7 at tt and code 8 at ff_hot every time, and code 6 or 5 (two of six) at
+   ss_cold.
 
 2. Corner crossings
 ===================
