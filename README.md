@@ -160,8 +160,7 @@ that ends, and in that order
 with x the held sample of the bank that amplifies (G, w and c of bank A or B, and no c on bank A's first residue).
 The DAC charge passes through the same closed loop as x, so the DAC step follows the gain, and its weight w is 1
 when it does so exactly. G, w and c are the residue bench's fit with a free DAC term; the fixture's six residues a
-bank at a code do not determine a curvature as well, so the model has none
-and VO = 0 in reset. The noise terms come from one seeded generator. The model bench takes every parameter from
+bank at a code do not determine a curvature as well, so the model has none. VO = 0 in reset. The noise terms come from one seeded generator. The model bench takes every parameter from
 block runs of its own at the corner: each bank's residue fit at the trimmed code on the macro fixture, both
 comparator thresholds from the comparator fixture, tau against VIN from the tracking fixture, and n_s and n_r
 from the .noise estimate of the noise bench (n_s the sampled input, n_r the amplify phase and both resets of a
