@@ -956,6 +956,6 @@ Against the trim before these changes, measured as the slope: the codes that tri
 commit 81136b9), 0.1832 % at ss_cold and 0.4632 % at ff_hot (fixture runs of those codes at the corners, on the
 netlists of the ``make mismatch`` run above, outside the benches). The new trim reads 0.0318, 0.3025 and
 0.1264 %. So ss_cold reads 0.12 % higher than with the earlier trim, while tt and ff_hot read lower and ff_hot
-no longer exceeds 0.4 %. The earlier trim read the gain about 0.25 % high (section 1.6), which kept a low code; at
-ss_cold that offset the drift of about +0.3 % from the trim condition, and at ff_hot it added to a drift the
-other way. The mismatch samples were not compared code by code with the earlier trim.
+no longer exceeds 0.4 %. The earlier trim read the gain high, by 0.3 % at tt, where the trim condition is the
+corner, so it kept low codes; at ss_cold that offset the drift of about +0.3 % from the trim condition, and at
+ff_hot, where the slope falls from the trim condition at the low codes, it added to the error. The mismatch samples were not compared code by code with the earlier trim.

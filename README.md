@@ -81,9 +81,9 @@ trim reads each code's gain from DOUT against the transfer r' = G (r - D VREF / 
 scale (section 4), and keeps the code nearest a gain of 2 at 1.2 V and 27 C: code 6 on the ss die, whose slope
 then drifts to +0.3025 % at 1.08 V and -40 C. The reset window is twice the first cut's, and the residue bench
 prints the fit's coefficient on the residue before the last (memory): +1.02, +0.42 and +0.71 mV per volt at
-ss_cold, tt and ff_hot. The codes that the earlier trim kept (3, 1 and 4), which read the gain about 0.25 % high,
-read 0.3051, 0.1832 and 0.4632 % as the slope, so the present trim is 0.12 % worse at ss_cold and better at tt and
-ff_hot (design notes, section 3). `make mismatch` on commit e893f5e, outside CI (section 7), reads every sample
+ss_cold, tt and ff_hot. The earlier trim, which held the DAC step at VREF, kept codes 3, 1 and 4; there the slope
+reads 0.3051, 0.1832 and 0.4632 % (at tt, where the trim condition is the corner, it read the gain 0.3 % high), so
+the present trim is 0.12 % worse at ss_cold and better at tt and ff_hot (design notes, section 3). `make mismatch` on commit e893f5e, outside CI (section 7), reads every sample
 within 0.4 %, the worst 0.3233 % at ss_cold, and keeps every sample on codes 3 to 11.
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
