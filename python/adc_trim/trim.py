@@ -187,6 +187,7 @@ def trim_levels(step_lsb=1 / 64, span_v=0.49):
 # tenth of an LSB at 0.3 %, so the fit compares the code edges, each read to
 # a fraction of the staircase's step, rather than the codes themselves.
 MODEL_POINTS_PER_LSB = 128       # the transfer's edges are found on this grid
+MODEL_MARGIN_V = 0.05            # the transfer is swept beyond the staircase by this much
 COARSE_STEP = 1e-3
 FINE_STEP = 2e-5
 FINE_HALF_SPAN = 1.2e-3
@@ -198,9 +199,6 @@ def _edges(codes, start, stop, edges):
     codes from start to stop: start plus the share of the sweep below j."""
     below = np.concatenate([[0], np.cumsum(np.bincount(codes, minlength=256))])
     return start + (stop - start) * below[edges] / codes.size
-
-
-MODEL_MARGIN_V = 0.05            # the transfer is swept beyond the staircase by this much
 
 
 @functools.lru_cache(maxsize=8192)

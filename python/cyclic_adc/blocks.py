@@ -21,7 +21,8 @@ from adc_trim.trim import Tester, TrimError, capture, read_captures, trim_captur
 from adc_trim import TRIM_CODES, RESET_CODE
 from . import spice
 from .model import ModelParams, convert_dc
-from .residue import INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_slope, fixture_job, read_fixture
+from .residue import (INPUTS, TESTER_CODES, at_trim_conditions, bank_pairs, fit_slope, fixture_job, read_fixture,
+                      residue_gain)
 
 # A StrongARM's noise does not show in .noise, and ngspice's devices are silent
 # in transient, so the model takes an assumed input-referred noise for each
@@ -30,18 +31,14 @@ COMPARATOR_NOISE_V = 1e-3
 
 
 def residue_params(conversions):
-    """Residue fields of ModelParams from one code's conversions, and the worse fit residual (V)."""
-    values, residual = {}, 0.0
-    for bank in ("a", "b"):
-        x, y, _, step = bank_pairs(conversions, bank)
-        gain, dac_weight, constant, rms = fit_slope(x, y, step)
-        values.update({f"gain_{bank}": gain, f"dac_weight_{bank}": dac_weight, f"constant_{bank}_v": constant})
-        residual = max(residual, rms)
-    x, y, _, step = bank_pairs(conversions, "a", first=True)
-    offset = -np.mean(y - values["gain_a"] * (x - values["dac_weight_a"] * step / 2)) / values["gain_a"]
-    values["input_offset_v"] = float(offset)
-    values["vref_v"] = float(np.mean([conversion.vref for conversion in conversions]))
-    return values, residual
+    """Residue fields of ModelParams from one code's conversions, and the worse fit
+    residual (V): the residue bench's fit of both banks, without its coverage check."""
+    fit = residue_gain(conversions, coverage=False)
+    values = {"gain_a": fit.gain_a, "gain_b": fit.gain_b, "dac_weight_a": fit.dac_a, "dac_weight_b": fit.dac_b,
+              "constant_a_v": -fit.offset_a_v * fit.gain_a, "constant_b_v": -fit.offset_b_v * fit.gain_b,
+              "input_offset_v": fit.offset_v,
+              "vref_v": float(np.mean([conversion.vref for conversion in conversions]))}
+    return values, fit.residual_v
 
 
 def code_conversions(run, codes, inputs_per_code):
