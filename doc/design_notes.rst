@@ -621,6 +621,12 @@ Residue gain read below the slope
    on commit 81136b9 (extracted core) the DAC weight w reads 0.9996 in both banks, and the memory term, which
    had taken up part of the held step's misfit, reads +0.8 mV per volt where it read -3.1.
 
+Model test decided the first stage after the offset
+   With the DAC step following the gain, the model's unit test (tests/unit/test_model.py) disagreed with the model
+   by one code at one level. Its reference took the first decision on the sample less the input offset, where the
+   model, like the circuit, takes it on VIN through the comparator mux; with a gain of exactly 2 the redundancy had
+   hidden the difference. The reference now decides the first stage on VIN.
+
 Trim kept code 3 where the slope puts code 7
    In the same run the trim on the model tester kept code 3, where the residue bench's slope reads -0.305 %, and
    the slopes at codes 0, 8 and 15 put the best code near 7. With the DAC step following the gain, a gain error
