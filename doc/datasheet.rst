@@ -127,8 +127,8 @@ Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             -
 Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     dabd79c
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is met at every corner, and on all 18 mismatch samples in the run mme893f, on
-trim codes 3 to 11. CI does not run the samples because the 18 runs, each trimming again, do not fit its time.
+The residue gain error after trim is met at every corner. Under mismatch it fails at ss_cold on samples whose
+banks' DAC weights differ, although all 18 samples of the run mme893f read within 0.4 %, on trim codes 3 to 11. CI does not run the samples because the 18 runs, each trimming again, do not fit its time.
 The whole converter's own residues read 0.142 % below the fixture's in bank A at ss_cold, against the 0.1 % of
 the project's own row, and within 0.04 % at tt and ff_hot. The specification judges the power-up and power rows at tt only. The
 comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase
@@ -234,7 +234,8 @@ each code edge by at most about (G / 2 - 1) VREF / 4, a tenth of an LSB at 0.3 %
 every code edge, where DOUT passes from j - 1 to j, from the share of the staircase below j, and fits the edges by
 least squares to those of the transfer at a residue gain G, one value for both banks, shifted by the mid-scale
 offset and scaled by a free input scale, since the converter's own VREF sets its full scale. G is searched within
-2 +/- 0.03. The code whose G lies nearest 2 is kept, the lower one on a tie.
+2 +/- 0.03. A difference between the banks' DAC weights reads as a gain error, so the trim can keep a code above
+the one that the banks' slopes put. The code whose G lies nearest 2 is kept, the lower one on a tie.
 The command prints trim_code, trim_gain and trim_offset_lsb and writes the result below. Missing, garbled or
 out-of-range captures, and a fit at the edge of the search span, end with a message and exit code 2, and no code
 is given.

@@ -265,3 +265,8 @@ the residue gain. The table gives the two findings.
      - major
      - Corrected, then figures from the new runs.
      - README, datasheet, pending.
+   * - H3
+     - Documents called the mismatch row met; banks' unequal DAC weights fail it at ss_cold.
+     - major
+     - Documents state the miss and the trim's reading of unequal weights.
+     - README, datasheet, pending.

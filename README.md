@@ -48,7 +48,7 @@ cores, and the model bench's fixture read 0.4032 % there. It was not run again o
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Residue gain error after trim | at most 0.4 % | 0.3025 % (bank A, trim code 6); tt 0.0318 % at code 7, ff_hot 0.1264 % at code 8 | ss_cold | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on e893f5e: 0.3233 % at ss_cold sample 5 (tt 0.1109, ff_hot 0.2582 worst), every sample met, codes 3 to 11 | ss_cold | residue | extracted core, pending |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on e893f5e: 0.3233 % at ss_cold sample 5 (tt 0.1109, ff_hot 0.2582 worst), every sample of that run within 0.4 %, but the row fails at ss_cold on samples whose banks' DAC weights differ, codes 3 to 11 | ss_cold | residue | extracted core, pending |
 | Residue gain error before trim (reported) | none | 0.4294 % at ss_cold, 0.0846 % at tt, 0.1264 % at ff_hot (code 8); codes 0 and 15 read -0.512 and +0.590 % at tt | | residue | extracted core |
 | Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1423 %, missed (bank A); tt 0.0379, ff_hot 0.0362 | ss_cold | convert | extracted core, pending |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
@@ -84,7 +84,7 @@ prints the fit's coefficient on the residue before the last (memory): +1.02, +0.
 ss_cold, tt and ff_hot. The earlier trim, which held the DAC step at VREF, kept codes 3, 1 and 4; there the slope
 reads 0.3051, 0.1832 and 0.4632 % (at tt, where the trim condition is the corner, it read the gain 0.3 % high), so
 the present trim is 0.12 % worse at ss_cold and better at tt and ff_hot (design notes, section 3). `make mismatch` on commit e893f5e, outside CI (section 7), reads every sample
-within 0.4 %, the worst 0.3233 % at ss_cold, and keeps every sample on codes 3 to 11.
+within 0.4 %, the worst 0.3233 % at ss_cold, but the row fails at ss_cold on samples whose banks' DAC weights differ, and keeps every sample on codes 3 to 11.
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
@@ -134,7 +134,7 @@ offset by least squares against the converter's transfer, and keeps the code who
 transfer is r' = G (r - D VREF / 2): the DAC charge passes through the same closed loop as the held sample, so the
 DAC step follows the gain, and a gain error moves each code edge by at most about (G / 2 - 1) VREF / 4. The fit
 therefore reads every code edge from the share of the staircase below it and fits the edges to the transfer's,
-with a free offset and a free input scale, since the converter's own VREF sets its full scale. The production tester writes one
+with a free offset and a free input scale, since the converter's own VREF sets its full scale. A difference between the banks' DAC weights reads as a gain error, so the trim can keep a code above the one that the banks' slopes put. The production tester writes one
 CSV row a conversion under the header `trim_code,vin_v,dout` (code 0 to 15, level within +/-0.6 V, DOUT 0 to 255),
 with at least 64 levels at each of two or more codes. The trim package python/adc_trim needs nothing of the bench
 harness and reads these captures:
