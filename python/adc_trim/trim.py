@@ -12,7 +12,8 @@ The DAC step follows the residue gain, so a gain error moves each code edge
 by at most about (G / 2 - 1) VREF / 4, and the converter's own VREF sets its
 full scale, which moves the edges much as a gain error does. The fit therefore
 reads each code edge from a fine staircase and fits the edges to those of the
-transfer with a free offset and input scale (fit_gain_offset).
+transfer with a free offset, input scale and DAC weight of bank B against bank
+A (fit_gain_offset). G is the geometric mean of the two banks' slopes.
 
 A capture file is CSV with the header line trim_code,vin_v,dout and one row a
 conversion: the trim code (0 to 15), the differential DC level at VIN (V,
@@ -22,7 +23,6 @@ within +/-0.6 V) and DOUT (0 to 255).
 """
 import argparse
 import csv
-import functools
 import json
 import math
 import re
@@ -33,7 +33,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import LSB, TRIM_CODES
-from .transfer import convert
+from .transfer import code_edges
 
 
 class TrimError(Exception):
@@ -186,11 +186,11 @@ def trim_levels(step_lsb=1 / 64, span_v=0.49):
 # A gain error moves a code edge by at most about (G / 2 - 1) VREF / 4, a
 # tenth of an LSB at 0.3 %, so the fit compares the code edges, each read to
 # a fraction of the staircase's step, rather than the codes themselves.
-MODEL_POINTS_PER_LSB = 128       # the transfer's edges are found on this grid
-MODEL_MARGIN_V = 0.05            # the transfer is swept beyond the staircase by this much
-COARSE_STEP = 1e-3
-FINE_STEP = 2e-5
-FINE_HALF_SPAN = 1.2e-3
+MODEL_MARGIN_V = 0.05            # the transfer's edges are taken beyond the staircase by this much
+WEIGHT_SPAN = 0.05               # bank B's DAC weight against bank A's is searched within 1 +/- this
+DERIVATIVE_STEP = 1e-5           # of the gain and of the weight, for the edges' slopes
+ITERATIONS = 40
+HALVINGS = 30
 LEAST_EDGES = 32
 
 
@@ -201,25 +201,53 @@ def _edges(codes, start, stop, edges):
     return start + (stop - start) * below[edges] / codes.size
 
 
-@functools.lru_cache(maxsize=8192)
-def _model_edges(gain, start, stop):
-    """Code edges (V) of the transfer at a residue gain, every edge 0 to 256, from
-    a sweep a margin wider than start to stop, so that an offset or a scale
-    does not push an edge that the staircase holds out of the sweep."""
-    delta = LSB / MODEL_POINTS_PER_LSB
-    start, stop = start - MODEL_MARGIN_V, stop + MODEL_MARGIN_V
-    sweep = np.arange(start + delta / 2, stop, delta)
-    return _edges(convert(sweep, gain=gain), start, start + sweep.size * delta, np.arange(257))
+def _model_edges(gain, weight, start, stop, edges):
+    """Edges (V) of the transfer at a residue gain in both banks and bank B's DAC
+    weight against bank A's, over a margin wider than start to stop, so that an
+    offset or a scale does not push an edge that the staircase holds out of it."""
+    return code_edges(start - MODEL_MARGIN_V, stop + MODEL_MARGIN_V, gain=gain, dac_weight_b=weight)[edges]
 
 
-def _edge_fit(gain, start, stop, edges, measured):
-    """Least squares of the measured edges against a (model edges) + b at one gain:
-    the squared residual and (a, b)."""
-    model = _model_edges(round(float(gain), 9), start, stop)[edges]
-    matrix = np.column_stack([model, np.ones_like(model)])
-    solution, *_ = np.linalg.lstsq(matrix, measured, rcond=None)
-    residual = measured - matrix @ solution
-    return float(residual @ residual), solution
+def _fit_edges(measured, start, stop, edges, gain_span):
+    """Least squares of the measured edges against a (model edges) + b, by
+    Gauss-Newton steps in the gain, the weight, a and b, each step halved until
+    the squared residual falls; the gain and the weight stay within their spans.
+    Returns gain, weight, a and b."""
+    bounds = np.array([[2 - gain_span, 2 + gain_span], [1 - WEIGHT_SPAN, 1 + WEIGHT_SPAN]])
+
+    def model(point):
+        return _model_edges(point[0], point[1], start, stop, edges)
+
+    def cost(point, linear):
+        residual = measured - (linear[0] * model(point) + linear[1])
+        return float(residual @ residual)
+
+    point = np.array([2.0, 1.0])
+    linear, *_ = np.linalg.lstsq(np.column_stack([model(point), np.ones(edges.size)]), measured, rcond=None)
+    best = cost(point, linear)
+    for _ in range(ITERATIONS):
+        base = model(point)
+        slopes = [(model(point + delta) - model(point - delta)) / (2 * DERIVATIVE_STEP)
+                  for delta in np.eye(2) * DERIVATIVE_STEP]
+        matrix = np.column_stack([linear[0] * slopes[0], linear[0] * slopes[1], base, np.ones(edges.size)])
+        step, *_ = np.linalg.lstsq(matrix, measured - (linear[0] * base + linear[1]), rcond=None)
+        for _ in range(HALVINGS):
+            trial_point = np.clip(point + step[:2], bounds[:, 0], bounds[:, 1])
+            trial_linear = linear + step[2:]
+            trial = cost(trial_point, trial_linear)
+            if trial < best:
+                break
+            step = step / 2
+        else:
+            break                                   # no step lowers the residual: the least squares
+        moved = np.abs(trial_point - point).max()
+        point, linear, best = trial_point, trial_linear, trial
+        if moved < 1e-9:
+            break
+    for value, (low, high), name in zip(point, bounds, ("gain", "DAC weight of bank B against bank A")):
+        if value - low < 1e-7 or high - value < 1e-7:
+            raise TrimError(f"fitted {name} {value:.5f} at the edge of the search span {low:.3f} to {high:.3f}")
+    return float(point[0]), float(point[1]), float(linear[0]), float(linear[1])
 
 
 def fit_gain_offset(levels, codes, gain_span=0.03):
@@ -229,8 +257,15 @@ def fit_gain_offset(levels, codes, gain_span=0.03):
     The converter turns a level x into the code of s x - offset, where the input
     scale s is its full scale against the nominal VREF. Each code edge, the
     level where DOUT passes from j - 1 to j, is read from the share of levels
-    below j, and the edges are fitted by least squares to those of the transfer
-    at a gain G, shifted and scaled; G is searched within 2 +/- gain_span."""
+    below j, and the edges are fitted by least squares to those of the transfer,
+    shifted and scaled, with a residue gain G in both banks, searched within
+    2 +/- gain_span, and a free DAC weight of bank B against bank A.
+
+    DOUT gives each decision the weight w VREF / 2 over the product of the gains
+    before it, so the edges hold the product of the two banks' gains, and the
+    ratio of the banks' DAC weights only together with the ratio of their gains.
+    G is therefore the geometric mean of the banks' slopes, whatever their DAC
+    weights, and bank A's own DAC weight reads as input scale."""
     levels = np.asarray(levels, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if levels.ndim != 1 or levels.shape != codes.shape or levels.size < MIN_LEVELS:
@@ -255,25 +290,7 @@ def fit_gain_offset(levels, codes, gain_span=0.03):
         raise TrimError(f"DOUT spans {edges.size} inner code edges, at least {LEAST_EDGES} needed")
     start, stop = float(distinct[0] - step / 2), float(distinct[-1] + step / 2)
     measured = _edges(codes, start, stop, edges)
-
-    def residuals(grid):
-        return np.array([_edge_fit(gain, start, stop, edges, measured)[0] for gain in grid])
-
-    # the grids lie on fixed lattices, so the model's edges are shared between fits
-    grid = np.round(np.arange(-round(gain_span / COARSE_STEP), round(gain_span / COARSE_STEP) + 1) * COARSE_STEP + 2,
-                    9)
-    coarse = grid[int(np.argmin(residuals(grid)))]
-    if coarse <= grid[0] or coarse >= grid[-1]:
-        raise TrimError(f"fitted gain {coarse:.5f} at the edge of the search span")
-    count = round(FINE_HALF_SPAN / FINE_STEP)
-    grid = np.round(coarse + np.arange(-count, count + 1) * FINE_STEP, 9)
-    fine = residuals(grid)
-    index = int(np.clip(np.argmin(fine), 2, grid.size - 3))
-    # vertex of a parabola through the least residual and its neighbours
-    curve = np.polyfit(grid[index - 2:index + 3] - grid[index], fine[index - 2:index + 3], 2)
-    gain = grid[index] - curve[1] / (2 * curve[0]) if curve[0] > 0 else grid[index]
-    gain = float(np.clip(gain, grid[index - 2], grid[index + 2]))
-    _, (slope, shift) = _edge_fit(grid[index], start, stop, edges, measured)
+    gain, _, slope, shift = _fit_edges(measured, start, stop, edges, gain_span)
     return gain, float(shift / slope), float(1 / slope)
 
 

@@ -13,7 +13,7 @@ equal. The transfer is written out here, apart from the product's own."""
 import numpy as np
 import pytest
 
-from adc_trim.trim import Tester, fit_gain_offset, trim, trim_levels
+from adc_trim.trim import Tester, TrimError, fit_gain_offset, trim, trim_levels
 
 VREF = 0.5
 
@@ -86,3 +86,9 @@ DEVICES = [
 @pytest.mark.parametrize("code, error_a, error_b, weight_a, weight_b, step", DEVICES)
 def test_trim_keeps_the_code_of_the_slopes(code, error_a, error_b, weight_a, weight_b, step):
     assert trim(BankTester(code, error_a, error_b, weight_a, weight_b, step)).code == code
+
+
+def test_weights_beyond_the_span_fail():
+    levels = trim_levels()
+    with pytest.raises(TrimError, match="edge of the search span"):
+        fit_gain_offset(levels, dout(levels, 0.0, 0.0, 0.94, 1.0))
