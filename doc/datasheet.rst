@@ -232,10 +232,12 @@ package needs nothing of the bench harness:
 The residue transfer of section 6 is r' = G (r - D VREF / 2): the DAC step follows the gain, so a gain error moves
 each code edge by at most about (G / 2 - 1) VREF / 4, a tenth of an LSB at 0.3 %. For each code the trim reads
 every code edge, where DOUT passes from j - 1 to j, from the share of the staircase below j, and fits the edges by
-least squares to those of the transfer at a residue gain G, one value for both banks, shifted by the mid-scale
-offset and scaled by a free input scale, since the converter's own VREF sets its full scale. G is searched within
-2 +/- 0.03. A difference between the banks' DAC weights reads as a gain error, so the trim can keep a code above
-the one that the banks' slopes put. The code whose G lies nearest 2 is kept, the lower one on a tie.
+least squares to those of the transfer at a residue gain G in both banks, with a free DAC weight of bank B against
+bank A, shifted by the mid-scale offset and scaled by a free input scale, since the converter's own VREF sets its
+full scale. DOUT gives each decision the weight w VREF / 2 over the product of the gains before it, so the code
+edges hold the product of the two banks' gains but not each gain apart from the DAC weights, and G is the
+geometric mean of the two banks' slopes, whatever their DAC weights. G is searched within 2 +/- 0.03 and the
+weight within 1 +/- 0.05. The code whose G lies nearest 2 is kept, the lower one on a tie.
 The command prints trim_code, trim_gain and trim_offset_lsb and writes the result below. Missing, garbled or
 out-of-range captures, and a fit at the edge of the search span, end with a message and exit code 2, and no code
 is given.

@@ -645,6 +645,21 @@ Trim kept code 3 where the slope puts code 7
    the benches), the trim keeps code 7 at tt and code 8 at ff_hot every time, and code 6 or 5 (two of six) at
    ss_cold.
 
+Trim read unequal DAC weights as a gain error
+   The edge fit had one residue gain for both banks and no DAC weight. A bank whose DAC weight w differs from the
+   other's moves the code edges as a gain error does, and the input scale cannot take it up: with both banks at
+   +0.20 %, a weight of 0.9985 in bank A read +0.1325 % and in bank B +0.2808 %, and +0.3 % in one bank alone read
+   +0.2253 % in bank A and +0.0761 % in bank B (tests/unit/test_dac_weight.py, before the change). On two ss
+   mismatch samples whose weights differ by 0.001 to 0.0014, the trim kept a code one step above the one their
+   slopes put, and one step decides the row at ss_cold. DOUT gives decision i the weight w VREF / 2 over the
+   product of the gains before it, so the edges hold the product of the two banks' gains and the ratio of their
+   weights only together with the ratio of their gains: no fit of DOUT at DC levels gives each bank's gain apart.
+   The fit now has a free weight of bank B against bank A besides the gain, offset and input scale, and reads G
+   as the geometric mean of the two slopes (the code that puts the mean nearest 2 also puts the worse bank
+   nearest, as the banks' difference hardly moves with the code). The transfer's edges are computed exactly,
+   piece by piece between decision thresholds, and the least squares is solved by Gauss-Newton steps. The same
+   cases read +0.1978, +0.2007, +0.1509 and +0.1483 %, within 0.006 % for weights up to 1 % apart.
+
 2. Corner crossings
 ===================
 

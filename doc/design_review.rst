@@ -244,7 +244,7 @@ test or run that covers it.
 =======================================
 
 Whole-converter runs on the extracted core, fitted per bank with a free DAC term, showed that the DAC step follows
-the residue gain. The table gives the two findings.
+the residue gain, and that the two banks' DAC weights differ. The table gives the four findings.
 
 .. list-table::
    :header-rows: 1
@@ -268,5 +268,10 @@ the residue gain. The table gives the two findings.
    * - H3
      - Documents called the mismatch row met; banks' unequal DAC weights fail it at ss_cold.
      - major
-     - Documents state the miss and the trim's reading of unequal weights.
+     - Stated the miss, then replaced it with the figures of the runs after H4.
      - README, datasheet, pending.
+   * - H4
+     - Trim had one gain and no DAC weight; unequal bank weights read as gain, one code too high.
+     - major
+     - Free weight of bank B; reads the slopes' geometric mean.
+     - ``tests/unit/test_dac_weight.py``; residue, convert, model; ``make mismatch``.

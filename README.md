@@ -134,7 +134,10 @@ offset by least squares against the converter's transfer, and keeps the code who
 transfer is r' = G (r - D VREF / 2): the DAC charge passes through the same closed loop as the held sample, so the
 DAC step follows the gain, and a gain error moves each code edge by at most about (G / 2 - 1) VREF / 4. The fit
 therefore reads every code edge from the share of the staircase below it and fits the edges to the transfer's,
-with a free offset and a free input scale, since the converter's own VREF sets its full scale. A difference between the banks' DAC weights reads as a gain error, so the trim can keep a code above the one that the banks' slopes put. The production tester writes one
+with a free offset, a free input scale, since the converter's own VREF sets its full scale, and a free DAC weight of
+bank B against bank A. DOUT gives each decision the weight w VREF / 2 over the product of the gains before it, so
+the code edges hold the product of the two banks' gains but not each gain apart from the DAC weights: the gain
+the trim reads is the geometric mean of the two banks' slopes, whatever their DAC weights. The production tester writes one
 CSV row a conversion under the header `trim_code,vin_v,dout` (code 0 to 15, level within +/-0.6 V, DOUT 0 to 255),
 with at least 64 levels at each of two or more codes. The trim package python/adc_trim needs nothing of the bench
 harness and reads these captures:
