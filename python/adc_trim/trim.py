@@ -212,7 +212,7 @@ def _fit_edges(measured, start, stop, edges, gain_span):
     """Least squares of the measured edges against a (model edges) + b, by
     Gauss-Newton steps in the gain, the weight, a and b, each step halved until
     the squared residual falls; the gain and the weight stay within their spans.
-    Returns gain, weight, a and b."""
+    Returns gain, weight, a and b; a fit still moving after ITERATIONS steps fails."""
     bounds = np.array([[2 - gain_span, 2 + gain_span], [1 - WEIGHT_SPAN, 1 + WEIGHT_SPAN]])
 
     def model(point):
@@ -244,6 +244,8 @@ def _fit_edges(measured, start, stop, edges, gain_span):
         point, linear, best = trial_point, trial_linear, trial
         if moved < 1e-9:
             break
+    else:
+        raise TrimError(f"the fit still moves after {ITERATIONS} steps")
     for value, (low, high), name in zip(point, bounds, ("gain", "DAC weight of bank B against bank A")):
         if value - low < 1e-7 or high - value < 1e-7:
             raise TrimError(f"fitted {name} {value:.5f} at the edge of the search span {low:.3f} to {high:.3f}")

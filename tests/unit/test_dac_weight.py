@@ -92,3 +92,11 @@ def test_weights_beyond_the_span_fail():
     levels = trim_levels()
     with pytest.raises(TrimError, match="edge of the search span"):
         fit_gain_offset(levels, dout(levels, 0.0, 0.0, 0.94, 1.0))
+
+
+def test_a_fit_that_still_moves_fails(monkeypatch):
+    import adc_trim.trim as trim_module
+    monkeypatch.setattr(trim_module, "ITERATIONS", 1)
+    levels = trim_levels()
+    with pytest.raises(TrimError, match="still moves"):
+        fit_gain_offset(levels, dout(levels, +0.20, +0.20, 0.9985, 1.0))
