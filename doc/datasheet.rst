@@ -90,8 +90,8 @@ ff_hot     ff       1.32 V  125 C        best case
 
 The converter rows are given below, one row a figure with the corners in columns. Typ is the tt column, and Min
 and Max are taken over the corners. The run dabd79c is the whole run of ``.ci/run`` on a clean clone of commit
-dabd79c, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core, and the run mme893f is ``make
-mismatch`` on commit e893f5e. The source "extracted" is
+dabd79c, which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the core, and the run mmd6539 is ``make
+mismatch`` on commit d6539db. The source "extracted" is
 a transistor simulation in which the amplifier core is the netlist extracted from its drawn layout, with each
 transistor's fingers merged, and the other blocks are schematics with estimated wire loads. The source "model"
 is the real-number model with block parameters from such simulations at the corner. A cell "--" was not run.
@@ -101,7 +101,7 @@ Each residue gain is the bank's slope, fitted with a free DAC term, and the erro
 Parameter                                     Limit     tt      ss_cold        ff_hot  Min     Max     Source        Run
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 Residue gain error after trim (%)             max 0.4   0.0318  0.3025         0.1264  0.0318  0.3025  extracted     dabd79c
-Same, worst of 6 mismatch samples (%)         max 0.4   0.1109  0.3233         0.2582  0.1109  0.3233  extracted     mme893f
+Same, worst of 6 mismatch samples (%)         max 0.4   0.0772  0.2468         0.1769  0.0772  0.2468  extracted     mmd6539
 Residue gain error before trim, code 8 (%)    reported  0.0846  0.4294         0.1264  0.0846  0.4294  extracted     dabd79c
 Converter against fixture, gain (%)           max 0.1   0.0379  0.1423 missed  0.0362  0.0362  0.1423  extracted     dabd79c
 Trim code kept                                --        7       6              8       6       8       model tester  dabd79c
@@ -127,8 +127,8 @@ Same, worst of 6 tt mismatch samples (mV)     max 62.5  21.0    --             -
 Comparator decision time (ns)                 max 2.5   0.90    1.49           0.61    0.61    1.49    schematic     dabd79c
 ============================================  ========  ======  =============  ======  ======  ======  ============  =======
 
-The residue gain error after trim is met at every corner. Under mismatch it fails at ss_cold on samples whose
-banks' DAC weights differ, although all 18 samples of the run mme893f read within 0.4 %, on trim codes 3 to 11. CI does not run the samples because the 18 runs, each trimming again, do not fit its time.
+The residue gain error after trim is met at every corner, and on all 18 mismatch samples of the run mmd6539, on
+trim codes 4 to 10. CI does not run the samples because the 18 runs, each trimming again, do not fit its time.
 The whole converter's own residues read 0.142 % below the fixture's in bank A at ss_cold, against the 0.1 % of
 the project's own row, and within 0.04 % at tt and ff_hot. The specification judges the power-up and power rows at tt only. The
 comparator's mismatch samples run at tt only, because 21 sample runs took about 90 CPU-minutes. The phase

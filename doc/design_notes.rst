@@ -980,3 +980,54 @@ netlists of the ``make mismatch`` run above, outside the benches). The new trim 
 no longer exceeds 0.4 %. The earlier trim read the gain high, by 0.3 % at tt, where the trim condition is the
 corner, so it kept low codes; at ss_cold that offset the drift of about +0.3 % from the trim condition, and at
 ff_hot, where the slope falls from the trim condition at the low codes, it added to the error. The mismatch samples were not compared code by code with the earlier trim.
+
+
+``make mismatch`` ran again on commit d6539db, with the trim that fits a free DAC weight of bank B against bank A
+(section 1.6, 'Trim read unequal DAC weights as a gain error'). Its tt and ss_cold samples ran in one run beside a
+clean-clone CI run, which was stopped; the ff_hot samples, whose runs that stop ended, ran again on their own
+(``signoff sim signoff/adc.toml residue --samples 6 --corner ff_hot``), on the same sample netlists. A sample took
+27 to 31 CPU-minutes (the bench's cpu_s) with the machine's slots shared. The residue bench's sample rows do not
+print the codes 0 and 15, so the table gives the trim code and the error after trim (worse bank) only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt code, error %
+     - ss_cold code, error %
+     - ff_hot code, error %
+   * - nominal
+     - 7, 0.0318
+     - 6, 0.3025
+     - 8, 0.1264
+   * - 1
+     - 7, 0.0559
+     - 6, 0.1216
+     - 8, 0.1553
+   * - 2
+     - 10, 0.0574
+     - 9, 0.1937
+     - 10, 0.1142
+   * - 3
+     - 7, 0.0485
+     - 6, 0.0975
+     - 8, 0.1313
+   * - 4
+     - 7, 0.0553
+     - 6, 0.1441
+     - 8, 0.1536
+   * - 5
+     - 7, 0.0703
+     - 6, 0.2468
+     - 8, 0.1298
+   * - 6
+     - 6, 0.0772
+     - 4, 0.1865
+     - 7, 0.1769
+
+Every sample reads within 0.4 %: tt 0.0485 to 0.0772 %, ss_cold 0.0975 to 0.2468 % and ff_hot 0.1142 to
+0.1769 %, and every code lies from 4 to 10. Against the run on commit e893f5e, the trim kept another code on
+tt samples 5 and 6 and on ss_cold samples 1, 3, 4, 5 and 6; the worst ss_cold sample moved from 0.3233 % (sample 5,
+code 7) to 0.2468 % (code 6), and ss_cold samples 1, 3 and 4 read 0.03 to 0.04 % higher at one code up. The two ss
+samples on which the earlier trim kept a code one step too high were not among these 18 and were not rebuilt here;
+the unit tests hold their slopes and DAC weights on a clean transfer, where the trim now keeps their codes 6 and 1.

@@ -39,7 +39,9 @@ dabd79c, which took 51.3 minutes on 8 cores and ended SIGNOFF OPEN for the conve
 core. The transistor figures come from simulations in which the amplifier core is the netlist extracted from its
 drawn layout (with each transistor's fingers merged) and the other blocks are schematics with estimated wire
 loads. The model figures come from the real-number model with that corner's block parameters. Each residue gain
-is the bank's slope, fitted with a free DAC term, and the error is the worse bank's.
+is the bank's slope, fitted with a free DAC term, and the error is the worse bank's. With the trim that reads the
+geometric mean of the banks' slopes (section 4), the residue bench of a clean-clone CI run on commit d6539db, stopped
+after that bench, kept the same codes 7, 6 and 8 and read the same residue figures at the three corners.
 `signoff run signoff/adc.toml --release` was run once, on commit e2168ca before the longer reset window, and
 ended SIGNOFF FAIL: its residue bench at ss_cold ran out of its 90 minutes while up to 16 ngspice runs shared 8
 cores, and the model bench's fixture read 0.4032 % there. It was not run again on this build, whose rows in
@@ -48,7 +50,7 @@ cores, and the model bench's fixture read 0.4032 % there. It was not run again o
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Residue gain error after trim | at most 0.4 % | 0.3025 % (bank A, trim code 6); tt 0.0318 % at code 7, ff_hot 0.1264 % at code 8 | ss_cold | residue | extracted core |
-| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on e893f5e: 0.3233 % at ss_cold sample 5 (tt 0.1109, ff_hot 0.2582 worst), every sample of that run within 0.4 %, but the row fails at ss_cold on samples whose banks' DAC weights differ, codes 3 to 11 | ss_cold | residue | extracted core, pending |
+| Residue gain error after trim, 6 mismatch samples a corner | at most 0.4 % | not run in CI (section 7); `make mismatch` on d6539db: 0.2468 % at ss_cold sample 5 (tt 0.0772, ff_hot 0.1769 worst), every sample within 0.4 %, codes 4 to 10 | ss_cold | residue | extracted core, pending |
 | Residue gain error before trim (reported) | none | 0.4294 % at ss_cold, 0.0846 % at tt, 0.1264 % at ff_hot (code 8); codes 0 and 15 read -0.512 and +0.590 % at tt | | residue | extracted core |
 | Converter against fixture, residue gain (own row) | at most 0.1 % | 0.1423 %, missed (bank A); tt 0.0379, ff_hot 0.0362 | ss_cold | convert | extracted core, pending |
 | Reset release ahead of every step-5 closing (own row) | at least 0.3 ns | 0.596 ns at ff_hot (tt 0.800, ss_cold 0.986) | | residue | extracted core |
@@ -83,8 +85,9 @@ then drifts to +0.3025 % at 1.08 V and -40 C. The reset window is twice the firs
 prints the fit's coefficient on the residue before the last (memory): +1.02, +0.42 and +0.71 mV per volt at
 ss_cold, tt and ff_hot. The earlier trim, which held the DAC step at VREF, kept codes 3, 1 and 4; there the slope
 reads 0.3051, 0.1832 and 0.4632 % (at tt, where the trim condition is the corner, it read the gain 0.3 % high), so
-the present trim is 0.12 % worse at ss_cold and better at tt and ff_hot (design notes, section 3). `make mismatch` on commit e893f5e, outside CI (section 7), reads every sample
-within 0.4 %, the worst 0.3233 % at ss_cold, but the row fails at ss_cold on samples whose banks' DAC weights differ, and keeps every sample on codes 3 to 11.
+the present trim is 0.12 % worse at ss_cold and better at tt and ff_hot (design notes, section 3). `make mismatch` on commit d6539db, outside CI (section 7), with
+the trim that reads the geometric mean of the banks' slopes whatever their DAC weights, reads every sample within
+0.4 %, the worst 0.2468 % at ss_cold, and keeps every sample on codes 4 to 10.
 
 The loop bench at tt reads A1 and A2 DC gains of 32.8 and 32.3 dB and a balance b1 A1 / (b2 A2 + 1) of 1.214 at
 code 8 (1.119 and 1.321 at codes 0 and 15). Its slow sweep reads an A2 closed-loop gain of 0.929 whose local slope
@@ -192,7 +195,7 @@ Two commands do all set-up and work:
 runs one bench at one corner, `make gmid` writes the gm/ID tables in `gmid/`, `make layout` draws the amplifier
 core into build/layout/amp_core.gds (`make layout-image` renders doc/img/amp_core_layout.png), `make crossings`
 runs the shortest block benches at the corner crossings, `make mismatch` runs the residue bench on its six
-mismatch samples a corner outside CI (18 to 27 CPU-minutes a sample, 75 minutes on 8 cores in all), `make cpu-times` prints the CPU
+mismatch samples a corner outside CI (27 to 31 CPU-minutes a sample in the run on commit d6539db), `make cpu-times` prints the CPU
 time of each bench from the last whole run, and `make plots` draws the datasheet's curves from it into doc/img.
 `make main` prints a line as each converter run starts and ends.
 
@@ -229,8 +232,8 @@ The fixture runs with a 0.5 ns step ceiling, because with the longer reset windo
 tester run on a timestep too small at node vcm. Every run that stops is repeated once at a tighter setting
 (reltol 5e-5 for the fixtures and core_loop, reltol 1e-4 with a 0.5 ns ceiling for the converter runs, a 0.5 ns
 ceiling for the comparator), and the converter benches print how many runs were repeated (none in that run). The
-18 residue mismatch samples, at 10 to 14 CPU-minutes each on this machine in the `make mismatch` run on commit
-e893f5e, run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
+18 residue mismatch samples, at 27 to 31 CPU-minutes each on this machine in the `make mismatch` run on commit
+d6539db (which shared the machine's slots with a CI run), run only under `make mismatch`. CI time and the samples are in `signoff/pending`. A run has no
 wall-clock limit of its own; sign-off's minutes for each bench bound it.
 
 The decks phasegen and mdac_residue feed no row on their own; `make sim-phasegen CORNER=...` runs the first by
