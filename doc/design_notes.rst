@@ -984,7 +984,7 @@ ff_hot, where the slope falls from the trim condition at the low codes, it added
 
 ``make mismatch`` ran again on commit d6539db, with the trim that fits a free DAC weight of bank B against bank A
 (section 1.6, 'Trim read unequal DAC weights as a gain error'). Its tt and ss_cold samples ran in one run beside a
-clean-clone CI run, which was stopped; the ff_hot samples, whose runs that stop ended, ran again on their own
+clean-clone CI run; stopping that CI run also ended the ff_hot samples, which then ran again on their own
 (``signoff sim signoff/adc.toml residue --samples 6 --corner ff_hot``), on the same sample netlists. A sample took
 27 to 31 CPU-minutes (the bench's cpu_s) with the machine's slots shared. The residue bench's sample rows do not
 print the codes 0 and 15, so the table gives the trim code and the error after trim (worse bank) only.
@@ -1027,7 +1027,9 @@ print the codes 0 and 15, so the table gives the trim code and the error after t
 
 Every sample reads within 0.4 %: tt 0.0485 to 0.0772 %, ss_cold 0.0975 to 0.2468 % and ff_hot 0.1142 to
 0.1769 %, and every code lies from 4 to 10. Against the run on commit e893f5e, the trim kept another code on
-tt samples 5 and 6 and on ss_cold samples 1, 3, 4, 5 and 6; the worst ss_cold sample moved from 0.3233 % (sample 5,
-code 7) to 0.2468 % (code 6), and ss_cold samples 1, 3 and 4 read 0.03 to 0.04 % higher at one code up. The two ss
+tt samples 5 and 6, ss_cold samples 1, 3, 4, 5 and 6 and ff_hot samples 2, 5 and 6. The worst ss_cold sample moved
+from 0.3233 % (sample 5, code 7) to 0.2468 % (code 6) and the worst ff_hot sample from 0.2582 % (sample 6, code 6)
+to 0.1769 % (code 7); ss_cold samples 1, 3 and 4 read 0.03 to 0.04 % higher at one code up, and ff_hot samples 2
+and 5 read 0.1142 and 0.1298 % where they read 0.0229 and 0.0308 % one code up. The two ss
 samples on which the earlier trim kept a code one step too high were not among these 18 and were not rebuilt here;
 the unit tests hold their slopes and DAC weights on a clean transfer, where the trim now keeps their codes 6 and 1.
